@@ -1,0 +1,45 @@
+# Cliset build and checks
+
+PDK_ROOT ?= /opt/pdk
+BUILD ?= build
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := chop_in capnet ota cmfb chop_out blank
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+
+.PHONY: all netlists logic test pytest signoff demo clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf; undo_type memory keeps parallel xschem runs from clashing
+$(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(BUILD)/cells $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+include flow/logic.mk
+
+logic: $(BUILD)/chopgen/chopgen.spice
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Run every configuration whole
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Run the whole amplifier at typical and plot its output
+demo: all
+	signoff sim signoff/cliset.toml function --corner tt
+	$(PYTHON) scripts/plot_function.py build/signoff/cliset.sim.function/spec/function/tt doc/function_tt.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,40 @@
+* Cliset amplifier top level
+
+.subckt cliset inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0
+
+* logic and blanking timer
+xlogic clk clkd rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen
+xblank clk clkd ibias vdd vss blank
+
+* signal path
+xchopin inp inn xp xn agnd p1 p1b p2 p2b rs vdd vss chop_in
+xcaps xp xn vgp vgn oap oan vcmref rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss capnet
+xcore vgp vgn oap oan vcmref ibias vdd vss core
+xchopout oap oan outp outn q1 q1b q2 q2b vdd vss chop_out
+
+* wire loads
+* Switch drive lines run the length of the input capacitors, about 200 um of Metal2 each.
+* Plain capacitors, because signoff resolves only the kit's device subcircuits and not cparasitic.
+cwp1 p1 vss 20f
+cwp1b p1b vss 20f
+cwp2 p2 vss 20f
+cwp2b p2b vss 20f
+cwq1 q1 vss 20f
+cwq1b q1b vss 20f
+cwq2 q2 vss 20f
+cwq2b q2b vss 20f
+cwrs rs vss 30f
+cwrsb rsb vss 30f
+cwclkd clkd vss 10f
+cwxp xp vss 15f
+cwxn xn vss 15f
+cwvgp vgp vss 5f
+cwvgn vgn vss 5f
+cwoap oap vss 20f
+cwoan oan vss 20f
+cwvcm vcmref vss 20f
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+
+.ends cliset

@@ -1,0 +1,1 @@
+"""Cliset production and bench support code."""

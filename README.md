@@ -1,0 +1,59 @@
+# Cliset
+
+Cliset is a hard macro on IHP SG13G2 for the electrode front end of a wearable ECG chip. It is a chopper-stabilised, capacitively coupled instrumentation amplifier with a gain of 20 V/V, trimmed in production to within 1% by a 5-bit code on pins. It sits beside the chip's baseband logic, so its supplies and every bulk are referred to the substrate (vss), its signals to a clean analog ground (agnd), and every n-well is tied so that all terminals of a device see the same disturbance. It uses sg13_lv devices only, at 1.08 to 1.32 V and 0 to 70 C.
+
+```
+ inp ──┐                                        ┌── Cfb + trim + pseudo-R + reset ──┐
+       ├─ input chopper ─ Cin ─┬─ vgp ─┐        │                                   │
+ inn ──┘  (chop_in)            └─ vgn ─┴─ OTA ──┴─ oap/oan ─ output chopper ─ rhigh ─┴─ outp/outn
+                                 (capnet)  │ (ota) │             (chop_out)   + cap_cmim
+                                           └─ CMFB and common-mode reference (cmfb)
+ clk ─ blanking timer (blank) ─ clkd ─┐
+ clk, rst_n, trim[4:0] ───────────────┴─ chopgen (logic) ─ p1 p2 q1 q2 rs tr (and complements)
+```
+
+The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors couple it into the OTA's virtual grounds, and 1 pF of feedback capacitance with its trim sets the gain. The output chopper, blanked for about 10 us after each clock edge, brings the signal back to baseband into a 1 kHz rhigh and MIM low-pass.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| inp, inn | input | agnd, 25 mV differential at most | electrode inputs |
+| outp, outn | output | common mode about 0.45 V above vss | filtered differential output |
+| agnd | input | 0.20 V from the clean ground | analog ground and electrode common level |
+| vdd | supply | 1.08 to 1.32 V above vss | analog supply |
+| vss | supply | substrate | ground and substrate |
+| ibias | input | 1.0 uA sunk | bias current from the chip's reference |
+| clk | input | 10 kHz, 50% duty, referred to vss | chopper clock |
+| rst_n | input | low is reset | starts the reset sequence |
+| trim[4:0] | input | binary, 16 is the centre | feedback trim code |
+
+## Tools
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys and the sign-off command `signoff`. `signoff` runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Use
+
+Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`):
+
+```
+make demo
+```
+
+Run the tests, which are the Python unit tests followed by `signoff run` on every configuration in `signoff/`:
+
+```
+make test
+```
+
+The trim routine can be called from a tester script with the gains read at codes 0 and 31:
+
+```
+python3 -m cliset.trim 21.004 19.136
+```
+
+It prints the code for 20 V/V, or fails with a message for a garbled reading.
