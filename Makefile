@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := chop_in capnet ota cmfb chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists logic test pytest signoff demo clean
+.PHONY: all netlists logic test pytest signoff demo blocks clean
 
 all: netlists logic
 
@@ -40,6 +40,16 @@ signoff: all
 demo: all
 	signoff sim signoff/cliset.toml function --corner tt
 	$(PYTHON) scripts/plot_function.py build/signoff/cliset.sim.function/spec/function/tt doc/function_tt.png
+
+# Run every block testbench at tt with plain ngspice
+blocks: all
+	@mkdir -p $(BUILD)/blocks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/blocks/.spiceinit
+	@for bench in benches/blocks/*_tb.sp; do \
+	  echo "== $$bench"; \
+	  (cd benches/blocks && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/blocks ngspice -b $$(basename $$bench)) \
+	    > $(BUILD)/blocks/$$(basename $$bench .sp).log 2>&1 || echo "failed: see $(BUILD)/blocks/$$(basename $$bench .sp).log"; \
+	done
 
 clean:
 	rm -rf $(BUILD)

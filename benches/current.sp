@@ -1,6 +1,7 @@
 * Supply current while chopping
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/cliset.spice
+.option method=gear maxord=1 reltol=1e-4
 
 * supplies and substrate
 vsupply vdd vss dc {vdd}

@@ -9,6 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cliset import amplifier, spice, trim  # noqa: E402
 
+# Use the fast solver settings, because the robust ones would need hours for this bench's runs
+amplifier.solvers = amplifier.FAST
+
 TARGET = 20.0
 
 # Read the tester's two end codes at 27 C and 1.2 V on this process

@@ -2,6 +2,9 @@
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/cliset.spice
 
+* fast solver settings, because 20 samples with the robust ones would need hours
+.option reltol=1e-3
+
 * supplies and substrate
 vsupply vdd vss dc {vdd}
 rsub vss 0 200

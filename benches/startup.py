@@ -10,6 +10,9 @@ from cliset import amplifier  # noqa: E402
 from cliset.fixture import fixture  # noqa: E402
 from cliset.measure import periods_mean, settle_time  # noqa: E402
 
+# Use the fast solver settings, because the robust ones would need hours for this bench's runs
+amplifier.solvers = amplifier.FAST
+
 STOP = 15e-3
 RAMP = 10e-6
 

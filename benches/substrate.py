@@ -11,6 +11,9 @@ from cliset import amplifier, spice  # noqa: E402
 from cliset.fixture import fixture  # noqa: E402
 from cliset.measure import periods_mean, worst  # noqa: E402
 
+# Use the fast solver settings, because the robust ones would need hours for this bench's runs
+amplifier.solvers = amplifier.FAST
+
 OFFSET = 20e-3
 STOP = 2.5e-3
 GAIN = 20.0

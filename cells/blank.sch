@@ -68,18 +68,18 @@ C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {PMOS reference diode} 1300 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP3
 l=4u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 30 0 1 {name=l17 sig_type=std_logic lab=charge}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {charge current, mirror 1:1} 1720 45 0 0 0.2 0.2 {}
+T {0.6 of the mirror, matches the Schmitt high trip} 1720 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MP4
 l=0.13u
 w=0.3u

@@ -8,7 +8,17 @@ from cliset.fixture import CHOPPING_STARTS, fixture
 from cliset.measure import periods_mean
 
 PHASE_ONE_HOLD = 1.0e-3
-CONTROL_OPTIONS = ""
+# Solver settings
+# The kit's switches and flops stop ngspice with 'timestep too small' at clock edges under the
+# default trapezoidal settings. Backward Euler with a tight tolerance runs through most of them,
+# at several minutes for each simulated millisecond, and the tightest charge and truncation
+# tolerances with a 0.25 us step limit run through more, at three times that. A run that stops
+# is tried again with the next setting of its bench's list, so the outcome is fixed for a given deck.
+ROBUST = [(".option method=gear maxord=1 reltol=1e-4", None)]
+PATIENT = ROBUST + [(".option chgtol=1e-16 abstol=1e-13 trtol=1", 0.25e-6)]
+FAST = [(".option reltol=1e-3", None)]
+solvers = ROBUST
+solver = ROBUST[0][0]
 NOMINAL_GAIN = 20.0
 OUTPUT_COMMON_MODE = 0.45
 
@@ -16,7 +26,28 @@ OUTPUT_COMMON_MODE = 0.45
 def deck(body, header=None, top=None):
     """Return a whole deck: corner header, leaf cells, top level and the bench body."""
     return "\n".join(["* cliset bench", header or spice.header(), spice.cells(), top or spice.top(),
-                      CONTROL_OPTIONS, body])
+                      solver, body])
+
+
+def simulate(name, body, header=None, top=None, max_step=None):
+    """Run a deck with each solver setting in turn until one runs through; return its log.
+
+    body may hold {max_step}, which takes the setting's step limit or the bench's own.
+    """
+    global solver
+    failures = []
+    for options, limit in solvers:
+        solver = options
+        step = min(limit, max_step) if limit and max_step else (limit or max_step or 1e-6)
+        try:
+            return spice.run(deck(body.replace("{max_step}", f"{step:.6g}"), header, top), name)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            failures.append(f"{options} (step {step:g} s)")
+            print(f"{name}: stopped with 'timestep too small' under {options}; trying the next setting")
+    raise spice.SimulationError(f"ngspice run {name} stopped with 'timestep too small' under every setting: "
+                                + "; ".join(failures))
 
 
 def transient(name, bench, stop, vectors, max_step=1e-6, header=None, top=None, start=0.0, uic=False):
@@ -27,12 +58,12 @@ def transient(name, bench, stop, vectors, max_step=1e-6, header=None, top=None, 
 .control
 set wr_singlescale
 set wr_vecnames
-tran {max_step / 4:.6g} {stop:.9g} {start:.9g} {max_step:.6g}{' uic' if uic else ''}
+tran 0.25u {stop:.9g} {start:.9g} {{max_step}}{' uic' if uic else ''}
 {lets}
 wrdata {name}.dat {' '.join(names)}
 .endc
 """
-    spice.run(deck(bench + control, header, top), name)
+    simulate(name, bench + control, header, top, max_step)
     return spice.read_table(spice.run_folder() / f"{name}.dat")
 
 
@@ -60,12 +91,12 @@ def phase_one_state(name="hold", code=16, header=None, top=None, source="tester"
     bench = fixture(source=source, code=code, clock_stop=PHASE_ONE_HOLD - 0.2e-3)
     control = f"""
 .control
-tran 0.25u {PHASE_ONE_HOLD:.9g} {PHASE_ONE_HOLD - 2e-6:.9g} 1u
+tran 0.25u {PHASE_ONE_HOLD:.9g} {PHASE_ONE_HOLD - 2e-6:.9g} {{max_step}}
 set filetype=ascii
 write {name}.raw
 .endc
 """
-    spice.run(deck(bench + control, header, top), name)
+    simulate(name, bench + control, header, top)
     state = read_raw_last(spice.run_folder() / f"{name}.raw")
     lines = []
     for node, value in state.items():
@@ -93,19 +124,26 @@ def gain_schedule(levels, hold=1.2e-3, first=1.8e-3):
     return points, ends
 
 
-def output_levels(name, levels, code=16, source="tester", offset=0.0, header=None, top=None, periods=5):
-    """Step the input through levels and return the settled differential and common-mode outputs."""
+def output_levels(name, levels, code=16, source="tester", offset=0.0, header=None, top=None, periods=5,
+                  currents=None):
+    """Step the input through levels and return the settled differential and common-mode outputs.
+
+    A list given as currents receives the mean differential input current at each level.
+    """
     points, ends = gain_schedule(levels)
     bench = fixture(source=source, offset=offset, differential=points, code=code)
 
     # Start the held low-pass near its first level, so that it settles within the first hold
     expected = NOMINAL_GAIN * (levels[0] + offset) / 2
     bench += f".ic v(outp)={OUTPUT_COMMON_MODE + expected:.6g} v(outn)={OUTPUT_COMMON_MODE - expected:.6g}\n"
-    table = transient(name, bench, ends[-1], {"vdiff": "v(outp)-v(outn)", "vcm": "(v(outp)+v(outn))/2-v(vss)"},
-                      header=header, top=top)
+    vectors = {"vdiff": "v(outp)-v(outn)", "vcm": "(v(outp)+v(outn))/2-v(vss)",
+               "idiff": "(i(vsignalp)-i(vsignaln))/2"}
+    table = transient(name, bench, ends[-1], vectors, header=header, top=top)
     time = table["time"]
     differential = [periods_mean(time, table["vdiff"], end, periods) for end in ends]
     common = [periods_mean(time, table["vcm"], end, periods) for end in ends]
+    if currents is not None:
+        currents.extend(periods_mean(time, table["idiff"], end, periods) for end in ends)
     return differential, common
 
 
@@ -115,4 +153,4 @@ def gain(name, code=16, header=None, top=None, step=(-5e-3, 5e-3)):
     return (outputs[1] - outputs[0]) / (step[1] - step[0])
 
 
-__all__ = ["deck", "transient", "phase_one_state", "output_levels", "gain", "CHOPPING_STARTS"]
+__all__ = ["deck", "simulate", "transient", "phase_one_state", "output_levels", "gain", "CHOPPING_STARTS", "ROBUST", "FAST"]

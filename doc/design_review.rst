@@ -65,3 +65,38 @@ Findings before design
      - Gain in use
      - No change to the rows, because the trim uses a tester source. The datasheet states the input resistance and the loss.
      - function prints input_resistance_mohm and gain_electrode
+
+Cases raised later
+------------------
+
+These cases were found by reading the plan and the specification, without simulation. Each is kept with its status in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The electrode model settles with 2.4 ms, and chopper injection into it only starts with chopping, so a reading 1.4 ms after the start sees about half of a true offset or rectified shift.
+     - Under-reads offset, substrate and supply step
+     - Open. The benches must read at least 12 ms after chopping starts, or preset the electrode capacitors to their settled voltage and show that they no longer drift. The offset, substrate and supply-step benches do not do this yet.
+     - Listed in signoff/pending (electrode_settling)
+   * - C2
+     - Continuous bounce rectifies in the pseudo-resistors and moves the common level of vgp and vgn over about 70 ms, far longer than a substrate run, so the run measures vg at its reset level.
+     - Can hide a tail that cuts off in every bounce trough
+     - Open. The substrate bench must start from the vg common level at which the mean current into vgp and vgn is zero with the bounce applied.
+     - Listed in signoff/pending (substrate_vg_level)
+   * - C3
+     - No gain row has the electrode offset at the input, so a low output that clips near its NMOS stack passes every row while the ECG peak is lost.
+     - Hides clipping at ss_cold
+     - The function bench measures the gain between +15 and +25 mV and between -15 and -25 mV differential, held to the function limits in rows of the project's own configuration. The trimmed-gain bench does not do this yet.
+     - function_offset_positive, function_offset_negative; gain_trim listed in signoff/pending (gain_trim_offset)
+   * - C4
+     - The pin range allowed 50 mV between the inputs, twice what the outputs can carry, and "+20 mV" on each electrode could mean no differential input at all.
+     - Clipped ECG in use; benches miss signal-dependent errors
+     - The pin table limits the differential input to 25 mV, with each input within agnd +-25 mV. Every bench splits its electrode offset as +10 mV on inp and -10 mV on inn for +20 mV.
+     - Pin table; the bench fixture (cliset/fixture.py)

@@ -14,6 +14,10 @@ Cliset is a hard macro on IHP SG13G2 for the electrode front end of a wearable E
 
 The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors couple it into the OTA's virtual grounds, and 1 pF of feedback capacitance with its trim sets the gain. The output chopper, blanked for about 10 us after each clock edge, brings the signal back to baseband into a 1 kHz rhigh and MIM low-pass.
 
+## Status
+
+This is the first cut of the whole amplifier, on the schematic. Every binding row of the specification has its bench, but most whole-amplifier transients stop with 'timestep too small' at a clock edge, so most rows are not measured yet. The design notes (doc/design_notes.rst) describe what was tried. Every open row, with its reason, is in `signoff/pending`.
+
 ## Results
 
 RESULTS_TABLE
@@ -49,6 +53,8 @@ Run the tests, which are the Python unit tests followed by `signoff run` on ever
 ```
 make test
 ```
+
+`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. That target is not part of CI.
 
 The trim routine can be called from a tester script with the gains read at codes 0 and 31:
 
