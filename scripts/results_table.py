@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """README results table"""
 
-import csv
 import re
 import sys
 import tomllib
@@ -25,51 +24,72 @@ def judged(row, value):
     return low <= value <= high
 
 
+def printed(folder):
+    """Return {figure: value} of the 'name = number' lines of a run that ended cleanly, else {}."""
+    found = {}
+    for log in ("command.log", "run.log"):
+        path = folder / log
+        if path.exists():
+            # Drop a run that failed, because a failed measure leaves a stale value behind
+            if re.search(r"Traceback|SimulationError|(?i:timestep too small)|^Error", path.read_text(), re.M):
+                return {}
+            for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()):
+                found[name.lower()] = float(value)
+    return found
+
+
 def main():
     if len(sys.argv) != 3:
-        raise SystemExit("usage: results_table.py RUN_FOLDER RUN_NAME")
-    folder, run = Path(sys.argv[1]), sys.argv[2]
-    values = ROOT / folder / "spec" / "values.csv"
-    if not values.exists():
-        raise SystemExit(f"results_table: {values} is missing, so no table is written")
+        raise SystemExit("usage: results_table.py SPEC_FOLDER RUN_NAME")
+    spec, run = Path(sys.argv[1]), sys.argv[2]
+    if not spec.is_dir():
+        raise SystemExit(f"results_table: {spec} is missing, so no table is written")
 
-    # Collect the worst value of each row at each corner
+    # Collect every printed figure of every bench run, by corner
     table = {}
-    with values.open() as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].split(",")[0]
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise SystemExit(f"results_table: {record['row']} at {record['where']} is not a number") from None
-            table.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
+        bench, point = folder.parent.name, folder.name
+        corner = next((name for name in CORNERS if point == name or point.startswith(name + "_")), None)
+        if corner is None:
+            raise SystemExit(f"results_table: {folder} names no known corner")
+        for name, value in printed(folder).items():
+            table.setdefault(f"{bench}.{name}", {}).setdefault(corner, []).append((point, value))
 
     # Write one line for each row
-    lines = [START, "", f"Figures from `{run}`, on the schematic. A dash is a figure that was not measured.", "",
+    lines = [START, "", f"Figures from {run}, on the schematic. A dash is a run that gave no value, and a blank is a corner "
+             "that the row does not visit. Rows with several points or samples show the worst one measured.", "",
              "| row | limit | unit | " + " | ".join(CORNERS) + " | status |", "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows():
-        limit = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
-        if "min" in row and "max" not in row:
+        if "min" in row and "max" in row:
+            limit = f"{row['min']} to {row['max']}"
+        elif "min" in row:
             limit = f"at least {row['min']}"
-        if "max" in row and "min" not in row:
+        else:
             limit = f"at most {row['max']}"
-        cells, status = [], "met"
+        points = 1 if row.get("samples") else None
+        cells, status, measured, missing = [], "met", False, False
         for corner in CORNERS:
-            found = table.get(row["name"], {}).get(corner)
-            wanted = corner in row.get("corners", CORNERS)
-            if not wanted:
+            if corner not in row.get("corners", CORNERS):
                 cells.append("")
                 continue
+            found = table.get(row["figure"], {}).get(corner, [])
+            expected = len([path for path in spec.glob(f"{row['figure'].split('.')[0]}/{corner}*") if path.is_dir()])
             if not found:
                 cells.append("-")
-                status = "not measured"
+                missing = True
                 continue
-            worst = max(found, key=lambda value: 0 if judged(row, value) else 1 + abs(value))
-            cells.append(f"{worst:.4g}")
-            if not all(judged(row, value) for value in found) and status == "met":
+            measured = True
+            values = [value for _, value in found]
+            worst = max(values, key=lambda value: 0 if judged(row, value) else 1 + abs(value))
+            cells.append(f"{worst:.4g}" + ("" if len(found) == expected or points else f" ({len(found)} of {expected})"))
+            if len(found) < expected and status == "met":
+                status = "not measured everywhere"
+            if not all(judged(row, value) for value in values):
                 status = "unmet"
+        if missing:
+            status = "partly measured, " + status if measured and status == "unmet" else ("partly measured" if measured else "not measured")
         if row.get("stretch"):
-            status += " (stretch)"
+            status += ", stretch"
         lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
     lines += ["", END]
 
@@ -83,7 +103,7 @@ def main():
     else:
         raise SystemExit("results_table: README.md has no place for the table")
     readme.write_text(text)
-    print(f"results_table: wrote {len(lines) - 7} rows into README.md")
+    print(f"results_table: wrote {len(rows())} rows into README.md")
 
 
 if __name__ == "__main__":

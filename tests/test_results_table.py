@@ -1,0 +1,29 @@
+"""README results table"""
+
+import importlib.util
+from pathlib import Path
+
+spec = importlib.util.spec_from_file_location("results_table", Path(__file__).resolve().parent.parent / "scripts" / "results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+
+def test_figures_of_a_clean_run(tmp_path):
+    (tmp_path / "command.log").write_text("running noise_hold ...\nvn_nv = 55.5\npm_dm_deg = -3e1\n")
+    assert results_table.printed(tmp_path) == {"vn_nv": 55.5, "pm_dm_deg": -30.0}
+
+
+def test_failed_run_gives_no_figure(tmp_path):
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-4\nidd_ua = -0.000000e+00\n")
+    assert results_table.printed(tmp_path) == {}
+    (tmp_path / "run.log").unlink()
+    (tmp_path / "command.log").write_text("gain = 20.1\nTraceback (most recent call last):\n")
+    assert results_table.printed(tmp_path) == {}
+
+
+def test_judged_in_both_directions():
+    row = {"min": 19.1, "max": 20.9}
+    assert results_table.judged(row, 20.0)
+    assert not results_table.judged(row, 21.0)
+    assert not results_table.judged(row, 19.0)
+    assert results_table.judged({"max": 70}, -1.0)

@@ -26,7 +26,7 @@ RESULTS_TABLE
 
 | pin | direction | level | description |
 |---|---|---|---|
-| inp, inn | input | agnd, 25 mV differential at most | electrode inputs |
+| inp, inn | input | each within agnd +-25 mV, and at most 25 mV apart | electrode inputs |
 | outp, outn | output | common mode about 0.45 V above vss | filtered differential output |
 | agnd | input | 0.20 V from the clean ground | analog ground and electrode common level |
 | vdd | supply | 1.08 to 1.32 V above vss | analog supply |
