@@ -14,13 +14,14 @@ Cliset is a hard macro on IHP SG13G2 for the electrode front end of a wearable E
 
 The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors couple it into the OTA's virtual grounds, and 1 pF of feedback capacitance with its trim sets the gain. The output chopper, blanked for about 10 us after each clock edge, brings the signal back to baseband into a 1 kHz rhigh and MIM low-pass.
 
-## Status
-
-This is the first cut of the whole amplifier, on the schematic. Every binding row of the specification has its bench, but most whole-amplifier transients stop with 'timestep too small' at a clock edge, so most rows are not measured yet. The design notes (doc/design_notes.rst) describe what was tried. Every open row, with its reason, is in `signoff/pending`.
-
 ## Results
 
 RESULTS_TABLE
+
+## Status
+
+This is the first cut of the whole amplifier, on the schematic. Every binding row of the specification has its bench, but most whole-amplifier transients stop with 'timestep too small' at a clock edge, so most rows are not measured yet. The Design notes, under 'Solver settings for the whole amplifier', describe what was tried. Every open row, with its reason, is in `signoff/pending`.
+
 
 ## Pins
 
