@@ -6,7 +6,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 Input pair gate leakage
 -----------------------
 
-With the input pair at 5 x 20/2 um per side, the kit model gives about 19 pA of gate current per side at tt (9 pA at ss_cold, 47 pA at ff_hot), from the core block testbench (benches/blocks/core_tb.sp) at each corner. Through a bias resistance of 1 Tohm the gates rose about 0.33 V above the output common mode and starved the tail. A bias resistance of a few Gohm holds the high-pass corner near 50 Hz and keeps this shift to tens of mV. The function bench prints where vgp and vgn settle (vgp_v, vgn_v), but that bench has not yet run to its end.
+With the input pair at 5 x 20/2 um per side, the kit model gives about 19 pA of gate current per side at tt (9 pA at ss_cold, 47 pA at ff_hot), from the core block testbench (benches/blocks/core_tb.sp) at each corner. Through a bias resistance of 1 Tohm the gates rose about 0.33 V above the output common mode and starved the tail. A bias resistance of a few Gohm holds the high-pass corner near 50 Hz and keeps this shift to tens of mV. The function bench prints where vgp and vgn settle (vgp_v, vgn_v). At ff_hot, the only corner where it has run to its end (the CI run of commit 73089b2), both settle at 0.3446 V against an output common mode of 0.3444 V.
 
 Well diode leakage of dantenna
 ------------------------------
@@ -33,7 +33,7 @@ Solver settings for the whole amplifier
 
 Even with the two fixes above, the whole amplifier stops with 'timestep too small' at clock edges under ngspice's default trapezoidal settings, at times between 0.1 and 2.8 ms. More than forty variants of tolerance, step limit, shunt conductance, shunt capacitance, solver and integration order were tried on a 3 ms run at tt, with and without the n-well diodes. Only backward Euler with a tight tolerance (method=gear maxord=1 reltol=1e-4) ran the whole 3 ms, in run Y3, a scratch run of the supply-current bench's circuit at tt that was not kept (120,735 time points, 1,053 s, so about 6 minutes for each simulated millisecond). The same setting stopped the function bench at tt after 0.46 ms in the local sign-off run, so it is no cure either. The cause inside the kit's models was not found.
 
-The benches of the function, noise, stability and supply-current rows use these robust settings, and the function bench tries a second, slower setting (chgtol=1e-16 abstol=1e-13 trtol=1 with a 0.25 us step limit) when the first stops. The benches whose rows need many long runs (trimmed gain at 12 points, 20 mismatch samples, substrate, supply step and start-up) use the fast default settings, because the robust ones would take several CPU-hours each. With the fast settings those runs usually stop at a clock edge, so their rows stay open.
+The benches of the function, noise, stability and supply-current rows use these robust settings, and the function bench tries a second, slower setting (chgtol=1e-16 abstol=1e-13 trtol=1 with a 0.25 us step limit) when the first stops. In the CI run of commit 73089b2 the second setting ran the function bench through at ff_hot (gain 19.917 V/V, output common-mode shift 6.53 mV, chopped input resistance 2.67 Mohm, so 19.19 V/V behind the electrode model), and stopped again at tt. The benches whose rows need many long runs (trimmed gain at 12 points, 20 mismatch samples, substrate, supply step and start-up) use the fast default settings, because the robust ones would take several CPU-hours each. With the fast settings those runs usually stop at a clock edge, so their rows stay open.
 
 Phase-one operating point
 -------------------------

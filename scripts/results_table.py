@@ -31,7 +31,8 @@ def printed(folder):
         path = folder / log
         if path.exists():
             # Drop a run that failed, because a failed measure leaves a stale value behind
-            if re.search(r"Traceback|SimulationError|(?i:timestep too small)|^Error", path.read_text(), re.M):
+            failed = r"Traceback|SimulationError" if log == "command.log" else r"(?i:timestep too small)|^Error"
+            if re.search(failed, path.read_text(), re.M):
                 return {}
             for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()):
                 found[name.lower()] = float(value)

@@ -13,6 +13,11 @@ def test_figures_of_a_clean_run(tmp_path):
     assert results_table.printed(tmp_path) == {"vn_nv": 55.5, "pm_dm_deg": -30.0}
 
 
+def test_retried_command_keeps_its_figures(tmp_path):
+    (tmp_path / "command.log").write_text("function: stopped with 'timestep too small' under A; trying the next setting\ngain = 19.9\n")
+    assert results_table.printed(tmp_path) == {"gain": 19.9}
+
+
 def test_failed_run_gives_no_figure(tmp_path):
     (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-4\nidd_ua = -0.000000e+00\n")
     assert results_table.printed(tmp_path) == {}
