@@ -10,10 +10,11 @@ from cliset.measure import periods_mean
 PHASE_ONE_HOLD = 1.0e-3
 # Solver settings
 # The kit's switches and flops stop ngspice with 'timestep too small' at clock edges under the
-# default trapezoidal settings. Backward Euler with a tight tolerance runs through most of them,
-# at several minutes for each simulated millisecond, and the tightest charge and truncation
-# tolerances with a 0.25 us step limit run through more, at three times that. A run that stops
-# is tried again with the next setting of its bench's list, so the outcome is fixed for a given deck.
+# default trapezoidal settings. Backward Euler with a tight tolerance ran one 3 ms run through, at
+# several minutes for each simulated millisecond, but stops most bench runs too. The tightest charge
+# and truncation tolerances with a 0.25 us step limit got the function bench through at ff_hot, at
+# about three times that cost. A run that stops is tried again with the next setting of its bench's
+# list, so the outcome is fixed for a given deck.
 ROBUST = [(".option method=gear maxord=1 reltol=1e-4", None)]
 PATIENT = ROBUST + [(".option chgtol=1e-16 abstol=1e-13 trtol=1", 0.25e-6)]
 FAST = [(".option reltol=1e-3", None)]
