@@ -243,15 +243,14 @@ C {lab_pin.sym} -20 960 0 0 {name=l72 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 20 930 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 960 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {minimum inverter} 40 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 420 960 0 0 {name=D1
-model=isolbox
-w=12u
-l=8u
+C {sg13g2_pr/cap_cpara.sym} 420 960 0 0 {name=D1
+model=cparasitic
+C=17.7f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 420 990 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 930 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {PMOS well on vdd} 460 1005 0 0 0.2 0.2 {}
+T {PMOS well on vdd, junction at 1.2 V} 460 1005 0 0 0.2 0.2 {}
 T {Output buffer} 0 1180 0 0 0.4 0.4 {}
 T {Two more stages keep the logic's Miller kick off the starved Schmitt node.} 0 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MN10

@@ -487,15 +487,14 @@ C {lab_pin.sym} 1240 1920 0 0 {name=l122 sig_type=std_logic lab=pm1p}
 C {lab_pin.sym} 1280 1890 0 1 {name=l123 sig_type=std_logic lab=prp}
 C {lab_pin.sym} 1280 1920 0 1 {name=l124 sig_type=std_logic lab=pm1p}
 T {long, leaks only fA} 1300 1965 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 1680 1920 0 0 {name=DWP1
-model=isolbox
-w=3u
-l=4u
+C {sg13g2_pr/cap_cpara.sym} 1680 1920 0 0 {name=DWP1
+model=cparasitic
+C=6.3f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 1680 1950 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 1890 0 1 {name=l126 sig_type=std_logic lab=pm1p}
-T {pair well on middle node} 1720 1965 0 0 0.2 0.2 {}
+T {middle-node well 4 x 3 um, junction at 0.45 V} 1720 1965 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1920 0 0 {name=MPRP3
 l=2u
 w=0.15u
@@ -524,15 +523,14 @@ C {lab_pin.sym} -20 2240 0 0 {name=l132 sig_type=std_logic lab=pm2p}
 C {lab_pin.sym} 20 2210 0 1 {name=l133 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 20 2240 0 1 {name=l134 sig_type=std_logic lab=pm2p}
 T {long, leaks only fA} 40 2285 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 420 2240 0 0 {name=DWP2
-model=isolbox
-w=3u
-l=4u
+C {sg13g2_pr/cap_cpara.sym} 420 2240 0 0 {name=DWP2
+model=cparasitic
+C=6.3f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 420 2270 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2210 0 1 {name=l136 sig_type=std_logic lab=pm2p}
-T {pair well on middle node} 460 2285 0 0 0.2 0.2 {}
+T {middle-node well 4 x 3 um, junction at 0.45 V} 460 2285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2240 0 0 {name=MNSP
 l=0.13u
 w=0.5u
@@ -1022,15 +1020,14 @@ C {lab_pin.sym} 400 4480 0 0 {name=l266 sig_type=std_logic lab=pm1n}
 C {lab_pin.sym} 440 4450 0 1 {name=l267 sig_type=std_logic lab=prn}
 C {lab_pin.sym} 440 4480 0 1 {name=l268 sig_type=std_logic lab=pm1n}
 T {long, leaks only fA} 460 4525 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 840 4480 0 0 {name=DWN1
-model=isolbox
-w=3u
-l=4u
+C {sg13g2_pr/cap_cpara.sym} 840 4480 0 0 {name=DWN1
+model=cparasitic
+C=6.3f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 840 4510 0 1 {name=l269 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 4450 0 1 {name=l270 sig_type=std_logic lab=pm1n}
-T {pair well on middle node} 880 4525 0 0 0.2 0.2 {}
+T {middle-node well 4 x 3 um, junction at 0.45 V} 880 4525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4480 0 0 {name=MPRN3
 l=2u
 w=0.15u
@@ -1059,15 +1056,14 @@ C {lab_pin.sym} 1660 4480 0 0 {name=l276 sig_type=std_logic lab=pm2n}
 C {lab_pin.sym} 1700 4450 0 1 {name=l277 sig_type=std_logic lab=oap}
 C {lab_pin.sym} 1700 4480 0 1 {name=l278 sig_type=std_logic lab=pm2n}
 T {long, leaks only fA} 1720 4525 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 2100 4480 0 0 {name=DWN2
-model=isolbox
-w=3u
-l=4u
+C {sg13g2_pr/cap_cpara.sym} 2100 4480 0 0 {name=DWN2
+model=cparasitic
+C=6.3f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 2100 4510 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 4450 0 1 {name=l280 sig_type=std_logic lab=pm2n}
-T {pair well on middle node} 2140 4525 0 0 0.2 0.2 {}
+T {middle-node well 4 x 3 um, junction at 0.45 V} 2140 4525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=MNSN
 l=0.13u
 w=0.5u
@@ -1096,12 +1092,11 @@ C {lab_pin.sym} 400 4800 0 0 {name=l286 sig_type=std_logic lab=rsb}
 C {lab_pin.sym} 440 4770 0 1 {name=l287 sig_type=std_logic lab=oap}
 C {lab_pin.sym} 440 4800 0 1 {name=l288 sig_type=std_logic lab=vdd}
 T {reset short near 0.45 V} 460 4845 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 840 4800 0 0 {name=D1
-model=isolbox
-w=20u
-l=10u
+C {sg13g2_pr/cap_cpara.sym} 840 4800 0 0 {name=D1
+model=cparasitic
+C=28.7f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 840 4830 0 1 {name=l289 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 4770 0 1 {name=l290 sig_type=std_logic lab=vdd}
-T {switch PMOS well on vdd} 880 4845 0 0 0.2 0.2 {}
+T {switch PMOS well on vdd, junction at 1.2 V} 880 4845 0 0 0.2 0.2 {}

@@ -157,12 +157,11 @@ C {lab_pin.sym} 1240 320 0 0 {name=l38 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1280 350 0 1 {name=l39 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 1280 320 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {reset to agnd, no speed need} 1300 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 1680 320 0 0 {name=D1
-model=isolbox
-w=12u
-l=8u
+C {sg13g2_pr/cap_cpara.sym} 1680 320 0 0 {name=D1
+model=cparasitic
+C=17.7f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 1680 350 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 290 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {switch PMOS well on vdd} 1720 365 0 0 0.2 0.2 {}
+T {switch PMOS well on vdd, junction at 1.2 V} 1720 365 0 0 0.2 0.2 {}

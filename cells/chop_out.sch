@@ -217,12 +217,11 @@ format="C@name @pinlist @C"}
 C {lab_pin.sym} 2100 610 0 1 {name=l51 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2100 670 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {bottom plate, 0.05 fF/um2} 2140 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 0 960 0 0 {name=D1
-model=isolbox
-w=8u
-l=6u
+C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=D1
+model=cparasitic
+C=11.6f
 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+format="C@name @pinlist @C"}
 C {lab_pin.sym} 0 990 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 930 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {switch PMOS well on vdd} 40 1005 0 0 0.2 0.2 {}
+T {switch PMOS well on vdd, junction at 1.2 V} 40 1005 0 0 0.2 0.2 {}

@@ -164,8 +164,11 @@ C {devices/lab_pin.sym} 380 880 0 0 {name=l_380_880 lab=ibias}
 C {devices/lab_pin.sym} 420 910 2 0 {name=l_420_910 lab=vss}
 C {devices/lab_pin.sym} 420 880 2 0 {name=l_420_880 lab=vss}
 T {replica sink, twice the feed} 460 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 800 880 0 0 {name=DWC model=isolbox w=40e-6 l=35e-6 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+C {sg13g2_pr/cap_cpara.sym} 800 880 0 0 {name=DWC
+model=cparasitic
+C=106.8f
+spiceprefix=X
+format="C@name @pinlist @C"}
 C {devices/lab_pin.sym} 800 850 2 0 {name=l_800_850 lab=vdd}
 C {devices/lab_pin.sym} 800 910 2 0 {name=l_800_910 lab=vss}
-T {vdd well, 40 x 35 um} 860 860 0 0 0.2 0.2 {}
+T {vdd well 40 x 35 um, junction at 1.2 V} 860 860 0 0 0.2 0.2 {}

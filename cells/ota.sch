@@ -293,13 +293,19 @@ C {devices/lab_pin.sym} 1980 1540 0 0 {name=l_1980_1540 lab=bldn}
 C {devices/lab_pin.sym} 2020 1570 2 0 {name=l_2020_1570 lab=vss}
 C {devices/lab_pin.sym} 2020 1540 2 0 {name=l_2020_1540 lab=vss}
 T {booster mirror, long for ro} 2060 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 0 1760 0 0 {name=DWV model=isolbox w=60e-6 l=60e-6 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=DWV
+model=cparasitic
+C=223.8f
+spiceprefix=X
+format="C@name @pinlist @C"}
 C {devices/lab_pin.sym} 0 1730 2 0 {name=l_0_1730 lab=vdd}
 C {devices/lab_pin.sym} 0 1790 2 0 {name=l_0_1790 lab=vss}
-T {vdd well, 60 x 60 um} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 400 1760 0 0 {name=DWP model=isolbox w=30e-6 l=25e-6 spiceprefix=X
-format="@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"}
+T {vdd well 60 x 60 um, junction at 1.2 V} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1760 0 0 {name=DWP
+model=cparasitic
+C=73.0f
+spiceprefix=X
+format="C@name @pinlist @C"}
 C {devices/lab_pin.sym} 400 1730 2 0 {name=l_400_1730 lab=pairwell}
 C {devices/lab_pin.sym} 400 1790 2 0 {name=l_400_1790 lab=vss}
-T {pair well, 30 x 25 um} 460 1740 0 0 0.2 0.2 {}
+T {pair well 30 x 25 um, junction at 0.85 V} 460 1740 0 0 0.2 0.2 {}
