@@ -12,9 +12,9 @@ blank block testbench
 Rsub vss 0 200
 Vdd vdd vss {vsup}
 
-* bias diode standing in for the core, 1 uA from vdd
+* bias diode as in the OTA, 1 uA from vdd
 Ibias vdd ibias 1u
-XMbias ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbias ibias ibias vss vss sg13_lv_nmos w=4.8u l=8u ng=2 m=1 as=1.632p ad=0.912p ps=10.96u pd=5.56u
 
 * 10 kHz clock through 1 kohm
 Vclk source vss pulse(0 {vsup} 20u 20n 20n 49.98u 100u)
