@@ -142,28 +142,40 @@ C {devices/lab_pin.sym} 1180 660 0 0 {name=l_1180_660 lab=vcmn}
 C {devices/lab_pin.sym} 1220 690 2 0 {name=l_1220_690 lab=vss}
 C {devices/lab_pin.sym} 1220 660 2 0 {name=l_1220_660 lab=vss}
 T {vcmn diode, one OTA finger} 1260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 660 0 0 {name=MRF l=16u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.176p ad=2.176p ps=13.48u pd=13.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1620 630 2 0 {name=l_1620_630 lab=vdd}
-C {devices/lab_pin.sym} 1580 660 0 0 {name=l_1580_660 lab=vbp}
-C {devices/lab_pin.sym} 1620 690 2 0 {name=l_1620_690 lab=vcmref}
-C {devices/lab_pin.sym} 1620 660 2 0 {name=l_1620_660 lab=vdd}
-T {reference feed 0.5 uA} 1660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 660 0 0 {name=RREF w=0.5e-6 l=373e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 630 2 0 {name=l_2000_630 lab=vcmref}
-C {devices/lab_pin.sym} 2000 690 2 0 {name=l_2000_690 lab=vrx}
-T {sets vcmref near 0.45 V} 2060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRC l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 850 2 0 {name=l_20_850 lab=vrx}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l_-20_880 lab=vrx}
-C {devices/lab_pin.sym} 20 910 2 0 {name=l_20_910 lab=vry}
-C {devices/lab_pin.sym} 20 880 2 0 {name=l_20_880 lab=vss}
-T {replica cascode as diode} 60 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=MRS l=8u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.632p ad=0.912p ps=10.96u pd=5.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 850 2 0 {name=l_420_850 lab=vry}
-C {devices/lab_pin.sym} 380 880 0 0 {name=l_380_880 lab=ibias}
-C {devices/lab_pin.sym} 420 910 2 0 {name=l_420_910 lab=vss}
-C {devices/lab_pin.sym} 420 880 2 0 {name=l_420_880 lab=vss}
-T {replica sink, twice the feed} 460 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=MRS l=8u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3264p ad=0.3264p ps=2.6u pd=2.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1620 630 2 0 {name=l_1620_630 lab=refgate}
+C {devices/lab_pin.sym} 1580 660 0 0 {name=l_1580_660 lab=ibias}
+C {devices/lab_pin.sym} 1620 690 2 0 {name=l_1620_690 lab=vss}
+C {devices/lab_pin.sym} 1620 660 2 0 {name=l_1620_660 lab=vss}
+T {XMB3 density at 0.2 uA} 1660 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 660 0 0 {name=MRD l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.544p ad=0.544p ps=3.88u pd=3.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 630 2 0 {name=l_2020_630 lab=reftop}
+C {devices/lab_pin.sym} 1980 660 0 0 {name=l_1980_660 lab=refgate}
+C {devices/lab_pin.sym} 2020 690 2 0 {name=l_2020_690 lab=refgate}
+C {devices/lab_pin.sym} 2020 660 2 0 {name=l_2020_660 lab=vdd}
+T {XMB4 density, MRS vds as XMB3} 2060 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 880 0 0 {name=RRT w=0.5e-6 l=372.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 850 2 0 {name=l_0_850 lab=vdd}
+C {devices/lab_pin.sym} 0 910 2 0 {name=l_0_910 lab=reftop}
+T {RBP x 2.5, reftop follows topp} 60 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 880 0 0 {name=MRF l=16u w=2.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.8704p ad=0.8704p ps=5.8u pd=5.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 850 2 0 {name=l_420_850 lab=vdd}
+C {devices/lab_pin.sym} 380 880 0 0 {name=l_380_880 lab=vbp}
+C {devices/lab_pin.sym} 420 910 2 0 {name=l_420_910 lab=refbottom}
+C {devices/lab_pin.sym} 420 880 2 0 {name=l_420_880 lab=vdd}
+T {XMB2 density at 0.2 uA} 460 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 880 0 0 {name=RRB w=0.5e-6 l=1342.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 850 2 0 {name=l_1200_850 lab=refbottom}
+C {devices/lab_pin.sym} 1200 910 2 0 {name=l_1200_910 lab=vss}
+T {RBN x 2.5, refbottom follows the fold nodes} 1260 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 880 0 0 {name=RSA w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 850 2 0 {name=l_1600_850 lab=reftop}
+C {devices/lab_pin.sym} 1600 910 2 0 {name=l_1600_910 lab=vcmref}
+T {vcmref midway, split 0.1 uA} 1660 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 880 0 0 {name=RSB w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 850 2 0 {name=l_2000_850 lab=vcmref}
+C {devices/lab_pin.sym} 2000 910 2 0 {name=l_2000_910 lab=refbottom}
+T {matched to RSA, rhigh for area} 2060 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 880 0 0 {name=DWC
 model=cparasitic
 C=106.8f

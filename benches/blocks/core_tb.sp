@@ -143,22 +143,76 @@ let fnoise = frequency[10]
 echo "noise_frequency = $&fnoise"
 echo "input_noise_10k = $&vnoise"
 
+* output common mode, tail headroom and reference currents
+echo "running operating point for headroom"
+op
+let vtail = v(vdd) - v(xcore1.pairsrc)
+let tailmargin = @n.xcore1.xota.xmt.nsg13_lv_pmos[vsat]
+let irefp = abs(@n.xcore1.xcmfb.xrrt.nr1[v])/@n.xcore1.xcmfb.xrrt.nr1[r_dc]
+let irefn = @n.xcore1.xcmfb.xmrf.nsg13_lv_pmos[ids]
+let iref = irefp + irefn
+let icmfb = @n.xcore1.xcmfb.xmna1.nsg13_lv_nmos[ids] + @n.xcore1.xcmfb.xmnb1.nsg13_lv_nmos[ids]
+let icmfb = icmfb + @n.xcore1.xcmfb.xmlp.nsg13_lv_pmos[ids]
+let icmfb = icmfb + @n.xcore1.xcmfb.xmptc1.nsg13_lv_pmos[ids] + @n.xcore1.xcmfb.xmptc2.nsg13_lv_pmos[ids]
+let icmfb = icmfb + @n.xcore1.xcmfb.xmptd1.nsg13_lv_pmos[ids] + @n.xcore1.xcmfb.xmptd2.nsg13_lv_pmos[ids]
+let vreftop = v(xcore1.xcmfb.reftop)
+let vrefbottom = v(xcore1.xcmfb.refbottom)
+echo "tail_vsd = $&vtail"
+echo "tail_sat_margin = $&tailmargin"
+echo "reference_top = $&vreftop"
+echo "reference_bottom = $&vrefbottom"
+echo "reference_current = $&iref"
+echo "cmfb_current = $&icmfb"
+
+* each output at its extreme of 0.25 V around the common mode
 echo "running output swing of 0.5 V"
 op
 let cm0 = (v(oap2) + v(oan2))/2
 set cmzero = $&cm0
-alter vofsp dc = 0.25
-alter vofsn dc = -0.25
-op
-let cm1 = (v(oap2) + v(oan2))/2
-let cmshift = cm1 - $cmzero
-let swing = v(oap2) - v(oan2)
-let vinswing = v(gp2)
-echo "differential_output = $&swing"
-echo "gate_voltage_at_swing = $&vinswing"
-echo "output_cm_shift = $&cmshift"
-ac dec 20 0.01 10
-meas ac dc_gain_swing_db find vdb(gain2) at=0.1
-echo "dc_gain_swing_db = $&dc_gain_swing_db"
+echo "output_cm_open_loop = $&cm0"
+foreach swing 0.25 -0.25
+  echo "running swing $swing"
+  alter vofsp dc = $swing
+  alter vofsn dc = -$swing
+  op
+  if $swing > 0
+    let vlow = v(oan2)
+    let vhigh = v(oap2)
+    let lowcascode = @n.xcore2.xota.xmcn.nsg13_lv_nmos[vsat]
+    let lowsink = min(@n.xcore2.xota.xmsn.nsg13_lv_nmos[vsat], @n.xcore2.xota.xmscn.nsg13_lv_nmos[vsat])
+    let highcascode = @n.xcore2.xota.xmpcp.nsg13_lv_pmos[vsat]
+    let highsource = min(@n.xcore2.xota.xmpsp.nsg13_lv_pmos[vsat], @n.xcore2.xota.xmpscp.nsg13_lv_pmos[vsat])
+  else
+    let vlow = v(oap2)
+    let vhigh = v(oan2)
+    let lowcascode = @n.xcore2.xota.xmcp.nsg13_lv_nmos[vsat]
+    let lowsink = min(@n.xcore2.xota.xmsp.nsg13_lv_nmos[vsat], @n.xcore2.xota.xmscp.nsg13_lv_nmos[vsat])
+    let highcascode = @n.xcore2.xota.xmpcn.nsg13_lv_pmos[vsat]
+    let highsource = min(@n.xcore2.xota.xmpsn.nsg13_lv_pmos[vsat], @n.xcore2.xota.xmpscn.nsg13_lv_pmos[vsat])
+  end
+  let cm1 = (v(oap2) + v(oan2))/2
+  let cmshift = cm1 - $cmzero
+  let swingout = v(oap2) - v(oan2)
+  let vtailswing = v(vdd) - v(xcore2.pairsrc)
+  let vinswing = v(gp2)
+  let lowknee = vlow - lowcascode
+  let highknee = vhigh + highcascode
+  echo "differential_output = $&swingout"
+  echo "gate_voltage_at_swing = $&vinswing"
+  echo "output_cm_shift = $&cmshift"
+  echo "low_output = $&vlow"
+  echo "low_knee = $&lowknee"
+  echo "low_cascode_margin = $&lowcascode"
+  echo "low_sink_margin = $&lowsink"
+  echo "high_output = $&vhigh"
+  echo "high_knee = $&highknee"
+  echo "high_cascode_margin = $&highcascode"
+  echo "high_source_margin = $&highsource"
+  echo "tail_vsd_at_swing = $&vtailswing"
+  ac dec 20 0.01 10
+  meas ac dc_gain_swing_db find vdb(gain2) at=0.1
+  echo "dc_gain_swing_db = $&dc_gain_swing_db"
+  destroy
+end
 .endc
 .end
