@@ -9,15 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cliset import amplifier, spice, trim  # noqa: E402
 
-# Use the fast solver settings, because the robust ones would need hours for this bench's runs
-amplifier.solvers = amplifier.FAST
-
 TARGET = 20.0
 
 # Read the tester's two end codes at 27 C and 1.2 V on this process
 nominal = spice.with_condition(spice.header(), temp=27, vdd=1.2)
-gain_code0 = amplifier.gain("trim_code0", code=0, header=nominal)
-gain_code31 = amplifier.gain("trim_code31", code=31, header=nominal)
+gain_code0 = amplifier.gain("trim_code0", 0, header=nominal)
+gain_code31 = amplifier.gain("trim_code31", 31, header=nominal)
 print(f"gain_code0 = {gain_code0:.6g}")
 print(f"gain_code31 = {gain_code31:.6g}")
 
@@ -32,6 +29,6 @@ print(f"trim_code = {code}")
 # Simulate the chosen code at this supply and temperature
 condition = f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C"
 print(f"simulating code {code} at {condition}")
-trimmed = amplifier.gain("trim_chosen", code=code)
+trimmed = amplifier.gain("trim_chosen", code)
 print(f"gain_trimmed = {trimmed:.6g}")
 print(f"error_pct = {(trimmed / TARGET - 1) * 100:.4f}")

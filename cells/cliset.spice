@@ -6,11 +6,27 @@
 xlogic clk clkd rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen
 xblank clk clkd ibias vdd vss blank
+cwclkd clkd vss 10f
 
 * signal path
+xamp inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 ibias vdd vss amplifier
+
+.ends cliset
+
+.subckt amplifier inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 ibias vdd vss
+xpath inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss signal_path
+xcore vgp vgn oap oan vcmref ibias vdd vss core
+.ends amplifier
+
+.subckt signal_path inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss
+
+* choppers and capacitors
 xchopin inp inn xp xn agnd p1 p1b p2 p2b rs vdd vss chop_in
 xcaps xp xn vgp vgn oap oan vcmref rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss capnet
-xcore vgp vgn oap oan vcmref ibias vdd vss core
 xchopout oap oan outp outn q1 q1b q2 q2b vdd vss chop_out
 
 * wire loads
@@ -26,7 +42,6 @@ cwq2 q2 vss 20f
 cwq2b q2b vss 20f
 cwrs rs vss 30f
 cwrsb rsb vss 30f
-cwclkd clkd vss 10f
 cwxp xp vss 15f
 cwxn xn vss 15f
 cwvgp vgp vss 5f
@@ -37,4 +52,4 @@ cwvcm vcmref vss 20f
 cwoutp outp vss 20f
 cwoutn outn vss 20f
 
-.ends cliset
+.ends signal_path

@@ -60,6 +60,16 @@ def worst(values):
     return max(values, key=abs)
 
 
+def input_shift_uv(disturbed, quiet, gain):
+    """Return the input-referred shift in uV between a disturbed and a quiet settled output."""
+    values = [disturbed, quiet, gain]
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise ValueError(f"outputs and gain must be finite numbers: {values}")
+    if gain <= 0:
+        raise ValueError(f"the gain must be positive: {gain}")
+    return (disturbed - quiet) / gain * 1e6
+
+
 def settle_time(time, value, final, tolerance):
     """Return the last time the waveform lies outside final +- tolerance (0 if it never does)."""
     if tolerance <= 0:

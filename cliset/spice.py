@@ -6,8 +6,6 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "cells" / "cliset.spice"
-CORE = ROOT / "cells" / "core.spice"
 
 _ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|no such command|is not a valid .* line|^undefined parameter|"
@@ -49,41 +47,6 @@ def with_condition(text, temp=None, vdd=None):
     if vdd is not None:
         text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
     return text
-
-
-def top(well_on_vdd=False, break_loop=None):
-    """Return the hand-written levels above the leaf cells, optionally changed for one bench.
-
-    break_loop "differential" opens the signal loop at the OTA gates (ports gatep gaten vgp vgn
-    ahead of the usual ones); "common" opens the common-mode loop at the CMFB sense gates
-    (ports sensep sensen oap oan).
-    """
-    core = CORE.read_text()
-    if well_on_vdd:
-        lines = [line for line in core.splitlines() if re.match(r"(?i)^x\S*\s", line) and " pairsrc pairsrc " in line]
-        if len(lines) != 1:
-            raise SimulationError("core.spice must tie the input pair's well with exactly one 'pairsrc pairsrc' line")
-        core = core.replace(lines[0], lines[0].replace(" pairsrc pairsrc ", " pairsrc vdd "))
-    text = TOP.read_text()
-    instance = "xcore vgp vgn oap oan vcmref ibias vdd vss core"
-    if break_loop and instance not in text:
-        raise SimulationError("cliset.spice no longer has the core instance that the loop break expects")
-
-    # Open a loop at gates, which load the rest of the loop with their capacitance only
-    if break_loop == "differential":
-        text = text.replace(".subckt cliset inp inn", ".subckt cliset gatep gaten vgp vgn inp inn")
-        text = text.replace(instance, "xcore gatep gaten oap oan vcmref ibias vdd vss core")
-    elif break_loop == "common":
-        sense = "xcmfb oap oan vcmref"
-        if sense not in core:
-            raise SimulationError("core.spice no longer has the CMFB instance that the loop break expects")
-        core = core.replace(".subckt core vgp vgn oap oan", ".subckt core sensep sensen vgp vgn oap oan")
-        core = core.replace(sense, "xcmfb sensep sensen vcmref")
-        text = text.replace(".subckt cliset inp inn", ".subckt cliset sensep sensen oap oan inp inn")
-        text = text.replace(instance, "xcore sensep sensen vgp vgn oap oan vcmref ibias vdd vss core")
-    elif break_loop:
-        raise ValueError(f"unknown loop {break_loop!r}")
-    return core + "\n" + text
 
 
 def run(deck, name):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second set of cases was raised later from the plan and the specification alone. Each finding is kept here with the test or run that covers it. The figures that these benches print at every corner are in the README's table of results, with the run that made them.
+The plan was reviewed before any circuit existed, a second set of cases was raised later from the plan and the specification alone, and the changes after the first cut were reviewed twice more. Each finding is kept here with the test or run that covers it. The figures that these benches print at every corner are in the README's table of results, with the run that made them.
 
 Findings before design
 ----------------------
@@ -18,7 +18,7 @@ Findings before design
    * - R1
      - A supply step at ss_cold with +20 mV of electrode offset moved a vdd-referred common-mode reference, the low output's headroom and the tail current, for about 20 uV at the input.
      - Fails supply step
-     - The common-mode reference is a replica of the output NMOS stack fed from ibias plus an rppd drop, referred to vss. The tail has a long channel.
+     - The tail has a long channel. The first cut's reference was a replica of the output NMOS stack plus an rppd drop, referred to vss. It was later replaced by the midpoint of both stacks' replicas (V2 below), which moves about 45 mV for a 100 mV step, so supply_step decides between the two.
      - supply_step at every corner
    * - R2
      - The input switch resistance and the OTA settling loss change with vdd, so the gain and the demodulated offset move with a supply step.
@@ -99,4 +99,104 @@ These cases were found by reading the plan and the specification, without simula
      - The pin range allowed 50 mV between the inputs, twice what the outputs can carry, and "+20 mV" on each electrode could mean no differential input at all.
      - Clipped ECG in use; benches miss signal-dependent errors
      - The pin table limits the differential input to 25 mV, with each input within agnd +-25 mV. Every bench splits its electrode offset as +10 mV on inp and -10 mV on inn for +20 mV.
-     - Pin table; the bench fixture (cliset/fixture.py)
+     - Pin table; the bench fixture (benches/fixture.sp)
+
+Review of the changes after the first cut
+-----------------------------------------
+
+One reviewer read the specification and the changed plan and worked cases against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - Dropping blanking at ss_cold with +20 mV of offset: the input switch's settling changes by 22 ns under the 100 mV step, 8.8 uV at the input from that term alone.
+     - Fails supply_step
+     - Blanking stays.
+     - supply_step; the blanking timer is in the circuit
+   * - R12
+     - An output common mode 20 mV under its design value at ss_cold puts the low output inside the NMOS stack at +25 mV.
+     - Hides clipping at ss_cold
+     - The common-mode reference sits at the middle of the window between the two output stacks (V2).
+     - function_offset_positive and function_offset_negative at every corner; benches/blocks/core_tb.sp prints the stack margins
+   * - R13
+     - With the core extracted, the other n-well tie cannot be made from the same netlist.
+     - Mixes views
+     - The tie is compared on the schematic at every corner before drawing.
+     - substrate and substrate_other_tie (stretch row)
+   * - R14
+     - gain_trim repeats its code runs at each of its 12 points, 72 to 180 CPU-minutes.
+     - Fails CI time
+     - Each gain reading is two 2.6 ms runs from reset with the low-pass starting at the common mode.
+     - gain_trim; CI run time printed by .ci/run
+   * - R15
+     - A deck that keeps the larger signed value of two bounce phases prints +30 uV where the other phase gave -270 uV.
+     - Hides a failing phase
+     - The worse phase is chosen by magnitude in benches/shift.py through cliset.measure.worst, which has tests in both orders and signs.
+     - tests/test_measure.py
+
+Review of the blanking timer and the common-mode reference
+----------------------------------------------------------
+
+Before they were rebuilt, both blocks were reviewed from the specification and the changed plan alone, with device figures from the kit's model files and single-device runs. The timer findings assume a trip point set by one threshold. The timer that was built trips near half the supply instead, which changes T1 and T2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A delay set by a threshold over a mirrored current falls at ff_hot while the OTA time constant grows, so 10 time constants at tt become about 5.3 at ff_hot.
+     - Fails the 8 time-constant window
+     - The ramp inverter is ratioed to trip near half the supply, and every mirror uses unit devices of one finger width, so the delay follows vdd over C/I. The block testbench gave 8.3 to 12.2 us over five corners.
+     - benches/blocks/blank_tb.sp at tt, ss_cold, ff_hot and both crossings
+   * - T2
+     - One ramp reset by the other clock level gives no blanking on the falling edge, and a ramp that runs up and down lags the falling edge by 2.5 times the rising one.
+     - Fails the falling edge
+     - The ramp charges and discharges from rail to rail, and the trip near half the supply makes both delays about equal (rise 10.2 us, fall 10.0 us at tt).
+     - benches/blocks/blank_tb.sp prints rise_delay and fall_delay
+   * - T3
+     - Without hysteresis a slow ramp can cross its trip point more than once if bounce residue on the ramp exceeds about 8 mV.
+     - Weakens substrate
+     - No change yet. The ramp capacitor and the inverter both ride vss, so the residue is common to both.
+     - substrate at every corner
+   * - T4
+     - One starved stage into a kit cell draws about 12 pC of crossover charge per edge, 0.3 uA at tt.
+     - Over the 0.3 uA budget
+     - The ramp inverter is a stack of 4 um channels. The block draws 0.17 to 0.27 uA over five corners.
+     - benches/blocks/blank_tb.sp prints block_current
+   * - T5
+     - Reset kick through the switches' gate-drain capacitance and switch leakage at ff_hot.
+     - Holds
+     - None needed.
+     -
+   * - V1
+     - vg equals the output common mode, so at ss_cold 1.08 V the output swing wants at least 0.45 V and the input pair's tail in the bounce trough wants at most 0.43 V.
+     - The tail leaves saturation in the bounce trough at ss_cold
+     - The plan accepts a brief loss of tail saturation in the trough as a common-mode event inside the chopped domain. The suggested fix, a separate vg reference, would leave the OTA without DC feedback, so it was not taken. The tail's source-drain margin at the operating point is 94 mV at ss_cold in the core testbench.
+     - substrate at every corner
+   * - V2
+     - The swing allowance was an absolute rppd drop above an NMOS replica, with 10 mV of margin against the rppd corners.
+     - Fails the OTA's swing at ff_hot
+     - The reference is the midpoint of a PMOS-stack and an NMOS-stack replica. The output common mode went from 0.344 V to 0.652 V at ff_hot in the core testbench. The OTA's own window is still short of 0.5 V at ss_cold (design notes).
+     - benches/blocks/core_tb.sp; function_offset rows
+   * - V3
+     - The outputs follow vss only by Cout over Cout plus Cfb, about 0.7, so the low output comes 40 to 70 mV nearer its stack during bounce.
+     - Weakens substrate
+     - No change yet.
+     - substrate at every corner
+   * - V4
+     - Reference current and area.
+     - Holds
+     - None needed.
+     -

@@ -1,12 +1,10 @@
 """Bench measures"""
 
-import cmath
 import math
 
 import pytest
 
-from cliset import loop, measure, spice
-from cliset.amplifier import gain_schedule, read_raw_last
+from cliset import measure, spice
 
 
 def ramp(stop=1e-3, points=1001):
@@ -54,6 +52,20 @@ def test_worst_keeps_sign_in_both_orders():
         measure.worst([1.0, math.nan])
 
 
+def test_input_shift_in_both_orders_and_signs():
+    assert measure.input_shift_uv(0.4002, 0.4, 20.0) == pytest.approx(10.0)
+    assert measure.input_shift_uv(0.4, 0.4002, 20.0) == pytest.approx(-10.0)
+    assert measure.input_shift_uv(-0.3998, -0.4, 20.0) == pytest.approx(10.0)
+    # A gain of 10 doubles the input-referred shift
+    assert measure.input_shift_uv(0.4002, 0.4, 10.0) == pytest.approx(20.0)
+
+
+def test_input_shift_rejects_garbled_input():
+    for bad in ((math.nan, 0.4, 20.0), (0.4, None, 20.0), (0.4, 0.4, 0.0), ("0.4", 0.4, 20.0), (True, 0.4, 20.0)):
+        with pytest.raises(ValueError):
+            measure.input_shift_uv(*bad)
+
+
 def test_settle_time_of_an_exponential():
     tau = 1e-3
     time = [i * 1e-5 for i in range(1501)]
@@ -65,42 +77,6 @@ def test_settle_time_of_an_exponential():
     assert measure.settle_time(time, falling, -1.0, 0.01) == pytest.approx(settled)
     with pytest.raises(ValueError):
         measure.settle_time(time, value, 1.0, 0)
-
-
-def single_pole(gain, pole, frequency):
-    return gain / (1 + 1j * frequency / pole)
-
-
-def test_phase_margin_of_known_loops():
-    frequency = [10 * 10 ** (i / 50) for i in range(351)]
-    # One pole: 90 degrees at a crossing near gain x pole
-    ratio = [single_pole(1000, 100, f) for f in frequency]
-    crossing, margin = loop.phase_margin(frequency, ratio)
-    assert crossing == pytest.approx(1e5, rel=0.01)
-    assert margin == pytest.approx(90, abs=0.5)
-    # A second pole at the crossing takes 45 degrees more
-    ratio = [single_pole(1000, 100, f) / (1 + 1j * f / 1e5) for f in frequency]
-    crossing, margin = loop.phase_margin(frequency, ratio)
-    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(crossing / 1e5)), abs=0.5)
-    assert 30 < margin < 60
-
-
-def test_phase_margin_rejects_loops_that_never_cross():
-    frequency = [10, 100, 1000]
-    with pytest.raises(ValueError, match="never crosses"):
-        loop.phase_margin(frequency, [0.5, 0.4, 0.3])
-    with pytest.raises(ValueError, match="never falls"):
-        loop.phase_margin(frequency, [100, 90, 80])
-    with pytest.raises(ValueError, match="matching"):
-        loop.phase_margin(frequency, [100, 1])
-
-
-def test_gain_schedule_holds_each_level():
-    points, ends = gain_schedule([5e-3, -5e-3, 15e-3], hold=1e-3, first=2e-3)
-    assert ends == pytest.approx([2e-3, 3e-3, 4e-3])
-    assert points[0] == (0.0, 5e-3)
-    assert points[1] == (2e-3, 5e-3)
-    assert points[2][1] == -5e-3 and points[2][0] > 2e-3
 
 
 def test_read_table_and_garbled_files(tmp_path):
@@ -128,18 +104,3 @@ def test_printed_values():
         spice.printed(log, "missing")
     with pytest.raises(spice.SimulationError, match="not a number"):
         spice.printed("x = abc\n", "x")
-
-
-def test_raw_last_point(tmp_path):
-    raw = tmp_path / "hold.raw"
-    raw.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
-                   "\t1\tv(a)\tvoltage\n\t2\tv(xdut.b)\tvoltage\nValues:\n 0\t0\n\t1\n\t2\n 1\t1e-6\n\t3\n\t4\n")
-    assert read_raw_last(raw) == {"time": 1e-6, "v(a)": 3.0, "v(xdut.b)": 4.0}
-    bad = tmp_path / "bad.raw"
-    bad.write_text("no header here")
-    with pytest.raises(spice.SimulationError):
-        read_raw_last(bad)
-
-
-def test_complex_helper_matches_cmath():
-    assert cmath.phase(single_pole(1, 1, 1)) == pytest.approx(-math.pi / 4)

@@ -1,0 +1,73 @@
+* Cliset input noise on the unchopped path
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/cliset.spice
+.include $ROOT/benches/fixture.sp
+
+* amplifier held in phase 1 by tie cells, clock low
+xhold p1 p1b p2 p2b q1 q1b q2 q2b rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss phase_one
+xblank clk clkd ibias vdd vss blank
+xamp inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 ibias vdd vss amplifier
+
+* rhigh check, apart from the amplifier
+xsense sense 0 0 rhigh w=0.5u l=100u m=1 b=0
+isense 0 sense dc 1n
+xquiet quiet 0 0 rhigh w=0.5u l=100u m=1 b=0
+cquiet quiet 0 0.1p
+iquiet 0 quiet dc 0 ac 1
+
+.control
+* Hold the clock low and feed the tester input through the noise source
+alter vclk dc = 0
+alter @vclk[pulse] = [ 0 0 0 20n 20n 49.98u 100u ]
+op
+
+* Print every switch line and check it against phase 1
+let supply = v(vdd) - v(vss)
+let wrong = 0
+print v(p1)-v(vss) v(p1b)-v(vss) v(p2)-v(vss) v(p2b)-v(vss) v(q1)-v(vss) v(q1b)-v(vss) v(q2)-v(vss) v(q2b)-v(vss) v(rs)-v(vss) v(rsb)-v(vss)
+print v(tr4)-v(vss) v(tr3)-v(vss) v(tr0)-v(vss) v(trb4)-v(vss) v(trb0)-v(vss) v(clkd)-v(vss)
+foreach line p1 p2b q1 q2b rsb tr4 trb3 trb2 trb1 trb0
+  if v($line) - v(vss) < 0.95 * supply
+    echo "switch line $line is low, where phase 1 holds it high"
+    let wrong = wrong + 1
+  end
+end
+foreach line p1b p2 q1b q2 rs tr3 tr2 tr1 tr0 trb4
+  if v($line) - v(vss) > 0.05 * supply
+    echo "switch line $line is high, where phase 1 holds it low"
+    let wrong = wrong + 1
+  end
+end
+print wrong
+
+* Print where the virtual grounds settle with every leakage
+let vgp_v = v(xamp.vgp) - v(vss)
+let vgn_v = v(xamp.vgn) - v(vss)
+let cm_op_v = (v(xamp.oap) + v(xamp.oan)) / 2 - v(vss)
+let vg_error_mv = ((vgp_v + vgn_v) / 2 - cm_op_v) * 1e3
+print vgp_v vgn_v cm_op_v vg_error_mv
+
+* Check that rhigh makes its thermal noise
+let rhigh_ohm = v(sense) / 1n
+noise v(quiet) iquiet lin 1 1k 1k
+setplot noise1
+let rhigh_noise_ratio = onoise_spectrum / sqrt(4 * 1.380649e-23 * (@temp + 273.15) * op1.rhigh_ohm)
+print rhigh_noise_ratio
+
+* Refer the output noise at 10 kHz to the differential input
+setplot op1
+noise v(outp,outn) vsignalp lin 1 10k 10k
+setplot noise2
+let vn_nv = inoise_spectrum * 1e9
+if op1.wrong > 0
+  echo "no noise figure, because the switch lines are not in phase 1"
+else
+  if abs(op1.vg_error_mv) > 50
+    echo "no noise figure, because vgp and vgn sit more than 50 mV from the output common mode"
+  else
+    print vn_nv
+  end
+end
+.endc
+.end
