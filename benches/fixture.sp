@@ -3,14 +3,12 @@
 * bench settings
 * Decks change these with alterparam, then reset.
 .param code=16 signal=0 offset=0 rsource=1k csource=1e-18
-.param ramp=0 stepped=0 step_time=1.5m drive=0 bounce=0 bounce_delay=0 agnd_level=0.2
+.param ramp=0 stepped=0 step_time=1.5m bounce=0 bounce_delay=0 agnd_level=0.2
 
 * supplies and substrate
 * The start-up ramp takes 10 us, and a supply step of 100 mV goes toward the middle of the range.
 vsupply vdd vss pwl(0 {vdd*(1-ramp)} 10u {vdd} {step_time} {vdd} {step_time+20n} {vdd+stepped*(vdd<=1.2 ? 0.1 : -0.1)})
 rsub vss 0 200
-vbounce bounce 0 pulse({-bounce/2} {bounce/2} {bounce_delay} 20n 20n 480n 1u)
-rbounce bounce vss {drive == 0 ? 1e12 : 50}
 ibias vdd ibias dc 1u
 
 * clean analog ground

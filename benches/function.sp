@@ -37,6 +37,10 @@ tran 0.25u 2.6m 0 1u
 meas tran out_plus25 avg v(outp,outn) from=2.1m to=2.6m
 let vcm = (v(outp)+v(outn))/2-v(vss)
 meas tran cm_plus25 avg vcm from=2.1m to=2.6m
+let vdiff = v(outp,outn)
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat vdiff vcm
 
 alterparam signal=-15m
 reset

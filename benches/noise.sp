@@ -15,6 +15,9 @@ isense 0 sense dc 1n
 xquiet quiet 0 0 rhigh w=0.5u l=100u m=1 b=0
 cquiet quiet 0 0.1p
 iquiet 0 quiet dc 0 ac 1
+rplain plain 0 1meg
+cplain plain 0 0.1p
+iplain 0 plain dc 0 ac 1
 
 .control
 * Hold the clock low and feed the tester input through the noise source
@@ -48,17 +51,9 @@ let cm_op_v = (v(xamp.oap) + v(xamp.oan)) / 2 - v(vss)
 let vg_error_mv = ((vgp_v + vgn_v) / 2 - cm_op_v) * 1e3
 print vgp_v vgn_v cm_op_v vg_error_mv
 
-* Check that rhigh makes its thermal noise
-let rhigh_ohm = v(sense) / 1n
-noise v(quiet) iquiet lin 1 1k 1k
-setplot noise1
-let rhigh_noise_ratio = onoise_spectrum / sqrt(4 * 1.380649e-23 * (@temp + 273.15) * op1.rhigh_ohm)
-print rhigh_noise_ratio
-
 * Refer the output noise at 10 kHz to the differential input
-setplot op1
 noise v(outp,outn) vsignalp lin 1 10k 10k
-setplot noise2
+setplot noise1
 let vn_nv = inoise_spectrum * 1e9
 if op1.wrong > 0
   echo "no noise figure, because the switch lines are not in phase 1"
@@ -69,5 +64,12 @@ else
     print vn_nv
   end
 end
+
+* Check that rhigh makes its thermal noise, against a plain 1 Mohm resistor
+let rhigh_ohm = op1.v(sense) / 1n
+noise v(quiet) iquiet lin 1 1k 1k
+noise v(plain) iplain lin 1 1k 1k
+let rhigh_noise_ratio = noise3.onoise_spectrum / noise5.onoise_spectrum / sqrt(rhigh_ohm / 1meg)
+print rhigh_noise_ratio
 .endc
 .end

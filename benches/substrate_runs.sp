@@ -1,13 +1,16 @@
 * Cliset substrate bounce runs
 
+* substrate drive through 50 ohm, quiet or bouncing
+vbounce bounce 0 pulse({-bounce/2} {bounce/2} {bounce_delay} 20n 20n 480n 1u)
+rbounce bounce vss 50
+
 xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
 
 .control
-* Drive the substrate through 50 ohm in every run, behind +20 mV electrodes
+* Read a quiet run behind +20 mV electrodes
 alterparam offset=20m
 alterparam rsource=51k
 alterparam csource=47n
-alterparam drive=1
 reset
 tran 0.25u 2.6m 0 1u
 meas tran out_quiet avg v(outp,outn) from=2.1m to=2.6m

@@ -1,17 +1,17 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was kept.
+Each entry is a failure met while building the amplifier, with its cause and the fix that was kept. Entries whose cause is still open say so.
 
 Input pair gate leakage
 -----------------------
 
-With the input pair at 5 x 20/2 um per side, the kit model gives about 19 pA of gate current per side at tt (9 pA at ss_cold, 47 pA at ff_hot), from the core block testbench (benches/blocks/core_tb.sp) at each corner. Through a bias resistance of 1 Tohm the gates rose about 0.33 V above the output common mode and starved the tail. A bias resistance of a few Gohm holds the high-pass corner near 50 Hz and keeps this shift to tens of mV. The function bench prints where vgp and vgn settle (vgp_v, vgn_v). At ff_hot, the only corner where it has run to its end (the CI run of commit 73089b2), both settle at 0.3446 V against an output common mode of 0.3444 V.
+With the input pair at 5 x 20/2 um per side, the kit model gives about 19 pA of gate current per side at tt (9 pA at ss_cold, 47 pA at ff_hot), from the core block testbench (benches/blocks/core_tb.sp) at each corner. Through a bias resistance of 1 Tohm the gates rise about 0.33 V above the output common mode and starve the tail. The entry on pseudo-resistors below says why the present pseudo-resistors cannot carry this current.
 
-Well diode leakage of dantenna
-------------------------------
+N-well junction estimates
+------------------------
 
-The kit's dantenna model leaks 40 to 70 pA at 27 C whatever its size (a scratch run of one dantenna at 0.45 V for 1 x 1, 2 x 2 and 3 x 4 um, not kept), because its soft-breakdown term (nbv = 48.9) does not scale with area. On the pseudo-resistor wells this current flowed through the Gohm chain and pulled vgp and vgn to 0.07 V. Every n-well junction estimate is now the kit's isolbox with its inner p-well tied to the well, so only the well-to-substrate junction (ddnwpsub) acts, with its own area and perimeter leakage.
+The first cut estimated each n-well junction with the kit's dantenna and then with its isolbox. dantenna leaks 40 to 70 pA at 27 C whatever its size, and in the whole-amplifier runs ngspice named an isolbox diode after 'trouble with' under every solver setting tried. Every well is now a linear capacitor to vss from the kit's ddnwpsub junction data (area 70.13 aF/um2, mj 0.3874, vj 0.3357 V; perimeter 471.3 aF/um, mjsw 0.284, php 0.637 V) at the well's bias: 1.2 V for wells on vdd, 0.85 V for the input pair's well and 0.45 V for the pseudo-resistor wells. Magic extracts a well the same way, so the drawn core will match. The real junction's leakage is therefore not in the whole-amplifier runs.
 
 Parasitic capacitors in the cells
 ---------------------------------
@@ -21,7 +21,35 @@ signoff resolves the kit's device subcircuits by name and does not know cparasit
 Blanking timer
 --------------
 
-With the blanking timer's current-starved Schmitt trigger, ngspice stopped with 'timestep too small' at a clkd edge in most whole-amplifier runs, and the timer alone with its bias diode stopped after about 2 ms. The nodes inside the starved stack float between edges (they were seen 10 mV above vdd), and the regeneration starts from there. The Schmitt stacks are now long-channel devices (0.15/2 um) tied to the rails, which limits the crossover current without a starving source, and two minimum inverters buffer the Schmitt node from the logic input. The new trip points shortened the delay after a rising clk edge to 6.0 us (fall 10.0 us), in run Y3 below, so the charge mirror was cut to 0.6 of the discharge one.
+With the first cut's current-starved Schmitt trigger, ngspice stopped at the timer's threshold crossings. The timer now has no regenerative stage. C1 (about 1.07 pF) is charged and discharged from rail to rail by unit mirrors of one finger width (2 um PMOS and 1 um NMOS at L 4 and 8 um), fed by a 2.4/125 um NMOS on ibias and a sink diode of its own, so no switching node touches the OTA's bias gate. A ramp inverter of 4 um channels, with the PMOS four times wider, trips near half the supply, so both edges lag by about C1 times half the supply over the current. The first sizes with narrow mirror devices gave 4.1 to 10.9 us over five corners because the narrow-width threshold shift differs between corners. The block testbench (benches/blocks/blank_tb.sp) now gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge (us)
+     - Falling edge (us)
+     - Current (uA)
+   * - tt, 1.2 V, 27 C
+     - 10.2
+     - 10.0
+     - 0.18
+   * - ss, 1.08 V, 0 C, wcs
+     - 8.3
+     - 8.7
+     - 0.17
+   * - ff, 1.32 V, 70 C, bcs
+     - 12.2
+     - 10.8
+     - 0.27
+   * - ss, 1.32 V, 0 C, wcs
+     - 10.1
+     - 9.6
+     - 0.20
+   * - ff, 1.08 V, 70 C, bcs
+     - 9.9
+     - 9.9
+     - 0.18
 
 Delay cells in the non-overlap loop
 -----------------------------------
@@ -31,16 +59,32 @@ The chopper logic alone, with ideal clocks, stopped with 'timestep too small' at
 Solver settings for the whole amplifier
 ---------------------------------------
 
-Even with the two fixes above, the whole amplifier stops with 'timestep too small' at clock edges under ngspice's default trapezoidal settings, at times between 0.1 and 2.8 ms. More than forty variants of tolerance, step limit, shunt conductance, shunt capacitance, solver and integration order were tried on a 3 ms run at tt, with and without the n-well diodes. Only backward Euler with a tight tolerance (method=gear maxord=1 reltol=1e-4) ran the whole 3 ms, in run Y3, a scratch run of the supply-current bench's circuit at tt that was not kept (120,735 time points, 1,053 s, so about 6 minutes for each simulated millisecond). The same setting stopped the function bench at tt after 0.46 ms in the local sign-off run, so it is no cure either. The cause inside the kit's models was not found.
+Every bench uses ngspice's default trapezoidal method, with a 1 us step limit, and no bench retries with other settings. With the wells as linear capacitors and the new timer, the 1 ms supply-current run at tt went through in some arrangements and stopped in others, still at a clock edge or a timer crossing with 'trouble with node vdd'. A scratch bisection (not kept) found these facts.
 
-The benches of the function, noise, stability and supply-current rows use these robust settings, and the function bench tries a second, slower setting (chgtol=1e-16 abstol=1e-13 trtol=1 with a 0.25 us step limit) when the first stops. In the CI run of commit 73089b2 the second setting ran the function bench through at ff_hot (gain 19.917 V/V, output common-mode shift 6.53 mV, chopped input resistance 2.67 Mohm, so 19.19 V/V behind the electrode model), and stopped again at tt. The benches whose rows need many long runs (trimmed gain at 12 points, 20 mismatch samples, substrate, supply step and start-up) use the fast default settings, because the robust ones would take several CPU-hours each. With the fast settings those runs usually stop at a clock edge, so their rows stay open.
+- The chopper logic alone (chopgen with its clock through 1 kohm and vss through 200 ohm) stops at ss_cold at 100.006 us, 6 ns into the first falling clock edge after reset. It stops at the same time under backward Euler and second-order gear, with reltol from 1e-4 to 1e-2, larger abstol and vntol, gmin, rshunt, cshunt, itl4, either sparse solver, and step limits from 1 us down to 50 ns.
+- It runs through at tt, at ss with 27 C, at ss with 1.2 V, with 5 ns clock edges, or with vss tied straight to ground. Removing any one cell of chopgen also lets it run through, so no single cell is the cause.
+- Internal stack nodes of the kit's flops and gates are pumped 0.3 to 0.37 V beyond the rails by gate coupling at clock edges.
+- The same stop at tt was met at the timer's crossing, and moved or vanished when the timer's output stage or wire loads changed.
+
+A run of the logic alone under a debugger, with a breakpoint in the kit's compiled PSP model, showed the mechanism. At a clock edge ngspice's trial step grows from 2 to 4 to 8 ns, or after a lost breakpoint jumps to a tenth of the step limit, and one step then spans the whole switching cascade from clk through clk_n and clk_buf into the flops' internal clock nodes and stack nodes. The kit's PSP model has no voltage limiting, so Newton's method moves these few-femtofarad nodes by volts, then kilovolts, and after about 23 iterations the solution is NaN. Every retry starts from that NaN, so no smaller step or solver option recovers, which is why they all stopped at the same time. Node vdd is named only because it is the first node that the convergence test reads. Switching off the model's junction, gate-current, GIDL and impact-ionisation terms one at a time (in copies of the model cards, for the diagnosis only) changed nothing. A clock written as a piecewise-linear source with a vertex every 1 to 4 ns along each edge let some of these runs through and not others, and the blanking timer's crossing, which has no breakpoint, failed the same way. It was not kept.
+
+No mend in the circuit or in an estimate has been found yet, so every whole-amplifier transient row stays open in signoff/pending. A mend must keep the flops' clock from switching inside the same step as the clock receiver, for example an edge that ngspice's step control can see or a delay longer than one step between the receiver and the flops.
+
+Pseudo-resistors and the input pair's gate current
+--------------------------------------------------
+
+Once the wells were linear capacitors, the DC operating point with the amplifier held in phase 1 no longer converged, and with rshunt (a diagnosis only) vgp settled at 1.46 V. The back-to-back diode-connected pseudo-resistors can carry only the reverse device's leakage, about a picoampere, while the input pair's gate current is about 19 pA per side at tt (9 pA at ss_cold, 47 pA at ff_hot). The capnet block testbench gives a high-pass corner of 0.21 Hz at 0 V and leaves vgp at 0.076 V against outputs at 0.45 V, pulled down by switch junction leakage. The first cut only seemed to work because its dantenna well estimates leaked about 50 pA and forward-biased the pseudo-resistors.
+
+A gate-biased pseudo-resistor that holds vg within 10 to 15 mV against 60 pA was tried in the capnet block testbench (scratch, not kept). Its conductance of about 6 nS took the gain at code 16 from 20.0 to 14.5 V/V and put the high-pass corner near 1 kHz, so it was not kept. Carrying the gate current and keeping the feedback path above 5 Gohm needs either a common-mode path to the reference that the differential loop does not see, or a smaller gate current in the input pair. Until then the noise and loop benches print no figure: they refuse an operating point where vgp and vgn sit more than 50 mV from the output common mode. In a local sign-off run on this circuit the phase-1 operating point converged only at ff_hot, where leakage balances the gate current with vg 28 mV under the output common mode, and there the loop bench gave 102.8 degrees (differential, unity gain at 133 kHz) and 66.6 degrees (common mode, 224 kHz). The noise analysis at ff_hot did not converge in its own operating point. Whole-amplifier transients are not affected over their few milliseconds, because rs sets vg at reset and the gate current moves it by about 1 mV per millisecond.
+
+Common-mode reference
+---------------------
+
+At ff_hot the first cut's reference put the output common mode at 0.344 V against 0.45 V. The reference is now the midpoint of a PMOS-stack replica and an NMOS-stack replica split by matched rhigh, so it follows the middle of the outputs' window. In the core block testbench (benches/blocks/core_tb.sp) the output common mode is 0.535 V at tt, 0.416 V at ss_cold and 0.652 V at ff_hot, within 11 mV of the window's middle, and the tail's source-drain margin is at least 80 mV at every corner and crossing. The reference now moves about 45 mV for a 100 mV supply step, which supply_step must show to be harmless.
+
+The OTA itself cannot give 90 dB at the output extremes of +-0.25 V. With vcmref swept from an ideal source, the best gain there is 87 dB at tt, 74 dB at ss_cold and 79 dB at ff_hot, because the PMOS source stack drops 0.43 V at ss_cold (the plan assumed 0.2 V) and the folding sinks sit at their knee. The OTA's stacks must be resized, and the function_offset rows will show the effect on the gain.
 
 Phase-one operating point
 -------------------------
 
-The noise and stability benches hold the logic in phase 1 by stopping the clock low after 0.8 ms of chopping and passing every node voltage at 1.0 ms to the operating point as a nodeset. The logic does settle in phase 1 there (p1 and q1 high, rs low). In that operating point, taken from the noise bench at tt in the local sign-off run and probed with an AC run of the same deck, the OTA shows almost no gain at 10 kHz: 0.41 V across the input capacitors gives 7.9 mV between vgp and vgn and 4.7 mV between oap and oan. The input-referred noise it gives (61,950 nV/rtHz at tt) is therefore not a noise figure of the design. The middle nodes of the pseudo-resistors sit 64 mV below both of their ends (0.380 V against 0.444 V), so both devices of each pair are forward-biased by their own leakage. Whether this, or a bias of the OTA that differs from the block bench, removes the gain has not been found yet.
-
-Pseudo-resistor wells on dantenna
----------------------------------
-
-See the entry on dantenna above. A scratch DC sweep of the pseudo-resistor chain (not kept) gave about 3.0 to 3.5 Gohm at 0 to 0.3 V across it with the leaky diodes in place, which would put the high-pass corner near 50 Hz. It has not been measured again with the isolbox well estimate.
+The first cut held phase 1 by stopping the clock and passing node voltages as nodesets, and its operating point came out in reset. The noise and loop benches now hold every switch line with the kit's tie cells (benches/phase_one.spice and benches/reset_state.spice), print each line at the operating point and give no figure when a line is not at its level.

@@ -49,8 +49,9 @@ Figures from the CI run of commit 73089b2 (.ci/run in a fresh clone, 2026-12-23,
 
 ## Status
 
-This is the first cut of the whole amplifier, on the schematic. Every binding row of the specification has its bench, but most whole-amplifier transients stop with 'timestep too small' at a clock edge, so most rows are not measured yet. The Design notes, under 'Solver settings for the whole amplifier', describe what was tried. Every open row, with its reason, is in `signoff/pending`.
+The whole amplifier is built on the schematic, with the repairs that followed the first cut: every n-well junction is a linear capacitor from the kit's junction data, the blanking timer has no regenerative stage and a bias branch of its own (8.3 to 12.2 us over five corners in its block testbench), the common-mode reference sits at the middle of the output stacks' window, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The noise and loop benches hold the switch lines with the kit's tie cells and refuse an operating point that is not the one meant.
 
+Two faults keep most rows open. Whole-amplifier transients still stop with 'timestep too small' where one time step spans the switching of the logic's clock stages, because the kit's PSP model has no voltage limiting and Newton's method diverges there. The pseudo-resistors cannot carry the input pair's gate current, so the phase-1 operating point of the noise and loop benches does not converge. The design notes describe both, and every open row, with its reason, is in `signoff/pending`.
 
 ## Pins
 
@@ -72,7 +73,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys an
 
 ## Use
 
-Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`):
+Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`). While transients stop as the Status section says, this command stops too and writes no plot.
 
 ```
 make demo
@@ -85,6 +86,8 @@ make test
 ```
 
 `.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. That target is not part of CI.
+
+The benches in `benches/` are plain ngspice decks that include `benches/fixture.sp`, which holds the supplies, the substrate resistor, the clock, reset and trim sources, the tester or electrode sources and the output loads. A deck changes the fixture's parameters with `alterparam` and `reset`, so a shift is always the difference of two runs of one deck.
 
 The trim routine can be called from a tester script with the gains read at codes 0 and 31:
 
