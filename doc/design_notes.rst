@@ -75,7 +75,7 @@ Pseudo-resistors and the input pair's gate current
 
 Once the wells were linear capacitors, the DC operating point with the amplifier held in phase 1 no longer converged, and with rshunt (a diagnosis only) vgp settled at 1.46 V. The back-to-back diode-connected pseudo-resistors can carry only the reverse device's leakage, about a picoampere, while the input pair's gate current is about 19 pA per side at tt (9 pA at ss_cold, 47 pA at ff_hot). The capnet block testbench gives a high-pass corner of 0.21 Hz at 0 V and leaves vgp at 0.076 V against outputs at 0.45 V, pulled down by switch junction leakage. The first cut only seemed to work because its dantenna well estimates leaked about 50 pA and forward-biased the pseudo-resistors.
 
-A gate-biased pseudo-resistor that holds vg within 10 to 15 mV against 60 pA was tried in the capnet block testbench (scratch, not kept). Its conductance of about 6 nS took the gain at code 16 from 20.0 to 14.5 V/V and put the high-pass corner near 1 kHz, so it was not kept. Carrying the gate current and keeping the feedback path above 5 Gohm needs either a common-mode path to the reference that the differential loop does not see, or a smaller gate current in the input pair. Until then the noise and loop benches print no figure: they refuse an operating point where vgp and vgn sit more than 50 mV from the output common mode. In a local sign-off run on this circuit the phase-1 operating point converged only at ff_hot, where leakage balances the gate current with vg 28 mV under the output common mode, and there the loop bench gave 102.8 degrees (differential, unity gain at 133 kHz) and 66.6 degrees (common mode, 224 kHz). The noise analysis at ff_hot did not converge in its own operating point. Whole-amplifier transients are not affected over their few milliseconds, because rs sets vg at reset and the gate current moves it by about 1 mV per millisecond.
+A gate-biased pseudo-resistor that holds vg within 10 to 15 mV against 60 pA was tried in the capnet block testbench (scratch, not kept). Its conductance of about 6 nS took the gain at code 16 from 20.0 to 14.5 V/V and put the high-pass corner near 1 kHz, so it was not kept. Carrying the gate current and keeping the feedback path above 5 Gohm needs either a common-mode path to the reference that the differential loop does not see, or a smaller gate current in the input pair. Until then the noise and loop benches print no figure: they refuse an operating point where vgp and vgn sit more than 50 mV from the output common mode. In the CI run of commit fe7e553 the phase-1 operating point converged only at ff_hot, where leakage balances the gate current with vg 28 mV under the output common mode, and there the loop bench gave 102.8 degrees (differential, unity gain at 133 kHz) and 66.6 degrees (common mode, 224 kHz). The noise analysis at ff_hot did not converge in its own operating point. Whole-amplifier transients are not affected over their few milliseconds, because rs sets vg at reset and the gate current moves it by about 1 mV per millisecond.
 
 Common-mode reference
 ---------------------

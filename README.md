@@ -18,21 +18,21 @@ The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors c
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the CI run of commit 73089b2 (.ci/run in a fresh clone, 2026-12-23, 1,876 s), on the schematic. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points or samples show the worst one measured.
+Figures from the CI run of commit fe7e553 (.ci/run in a fresh clone, 2026-12-23, 1,297 s), on the schematic. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points or samples show the worst one measured.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | gain_trimmed | -1.0 to 1.0 | % | - | - | - | not measured |
 | offset | -20 to 20 | uV | - | - | - | not measured |
-| noise | at most 70 | nV/rtHz | 6.195e+04 | - | 4.186e+04 | partly measured, unmet |
-| noise_stretch | at most 40 | nV/rtHz | 6.195e+04 |  |  | unmet, stretch |
+| noise | at most 70 | nV/rtHz | - | - | - | not measured |
+| noise_stretch | at most 40 | nV/rtHz | - |  |  | not measured, stretch |
 | substrate | -100 to 100 | uV | - | - | - | not measured |
 | supply_step | -10 to 10 | uV | - | - | - | not measured |
 | supply_current | at most 16 | uA | - |  |  | not measured |
 | function_typical | 19.1 to 20.9 | V/V | - |  |  | not measured |
-| function | 19.1 to 20.9 | V/V | - | - | 19.92 | partly measured |
-| stability_differential | at least 60 | deg | 104.5 | - | 89.06 | partly measured |
-| stability_common_mode | at least 45 | deg | 86.56 | - | 81.31 | partly measured |
+| function | 19.1 to 20.9 | V/V | - | - | - | not measured |
+| stability_differential | at least 60 | deg | - | - | 102.8 | partly measured |
+| stability_common_mode | at least 45 | deg | - | - | 66.58 | partly measured |
 | startup | at most 5 | ms | - | - | - | not measured |
 | model_gain | -0.3 to 0.3 | % | - | - | - | not measured |
 | logic_bench | at most 0 |  | - |  |  | not measured |
@@ -42,8 +42,9 @@ Figures from the CI run of commit 73089b2 (.ci/run in a fresh clone, 2026-12-23,
 | flow_routing | at most 0 |  | - |  |  | not measured |
 | function_offset_positive | 19.1 to 20.9 | V/V | - | - | - | not measured |
 | function_offset_negative | 19.1 to 20.9 | V/V | - | - | - | not measured |
-| output_common_mode_shift | -20 to 20 | mV | - | - | 6.53 | partly measured |
+| output_common_mode_shift | -20 to 20 | mV | - | - | - | not measured |
 | substrate_other_tie | -100 to 100 | uV | - | - | - | not measured, stretch |
+| stability_reset | at least 45 | deg | 87.5 | 85.74 | 88.47 | met |
 
 <!-- end of results -->
 
