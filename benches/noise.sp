@@ -20,7 +20,7 @@ cplain plain 0 0.1p
 iplain 0 plain dc 0 ac 1
 
 .control
-* Hold the clock low and feed the tester input through the noise source
+* Hold the clock low
 alter vclk dc = 0
 alter @vclk[pulse] = [ 0 0 0 20n 20n 49.98u 100u ]
 op
