@@ -18,6 +18,61 @@ ragnd agnd_source agnd 100
 * clock, reset and trim from the logic domain
 vclk clk_source vss pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
 rclk clk_source clk 1k
+
+* time points at the logic's switching, on nodes that nothing else touches
+* The kit's MOS model has no voltage limiting, so a time step that spans a
+* switching cascade can end in NaN, and ngspice retries from that NaN (design
+* notes, solver settings). Each source puts four time points in every half
+* period. The first ten hold the step under 0.5 ns from 6 to 26 ns into each
+* clk edge, where the receiver and the flops switch. The others hold it under
+* 0.1 us from 7.8 to 13 us after each edge, where clkd crosses at every corner.
+vmark0 mark0 0 pulse(0 1m {50u+6n} 0.5n 0.5n 0.5n 50u)
+rmark0 mark0 0 1k
+vmark1 mark1 0 pulse(0 1m {50u+8n} 0.5n 0.5n 0.5n 50u)
+rmark1 mark1 0 1k
+vmark2 mark2 0 pulse(0 1m {50u+10n} 0.5n 0.5n 0.5n 50u)
+rmark2 mark2 0 1k
+vmark3 mark3 0 pulse(0 1m {50u+12n} 0.5n 0.5n 0.5n 50u)
+rmark3 mark3 0 1k
+vmark4 mark4 0 pulse(0 1m {50u+14n} 0.5n 0.5n 0.5n 50u)
+rmark4 mark4 0 1k
+vmark5 mark5 0 pulse(0 1m {50u+16n} 0.5n 0.5n 0.5n 50u)
+rmark5 mark5 0 1k
+vmark6 mark6 0 pulse(0 1m {50u+18n} 0.5n 0.5n 0.5n 50u)
+rmark6 mark6 0 1k
+vmark7 mark7 0 pulse(0 1m {50u+20n} 0.5n 0.5n 0.5n 50u)
+rmark7 mark7 0 1k
+vmark8 mark8 0 pulse(0 1m {50u+22n} 0.5n 0.5n 0.5n 50u)
+rmark8 mark8 0 1k
+vmark9 mark9 0 pulse(0 1m {50u+24n} 0.5n 0.5n 0.5n 50u)
+rmark9 mark9 0 1k
+vwin0 win0 0 pulse(0 1m {50u+7.8u} 0.1u 0.1u 0.1u 50u)
+rwin0 win0 0 1k
+vwin1 win1 0 pulse(0 1m {50u+8.2u} 0.1u 0.1u 0.1u 50u)
+rwin1 win1 0 1k
+vwin2 win2 0 pulse(0 1m {50u+8.6u} 0.1u 0.1u 0.1u 50u)
+rwin2 win2 0 1k
+vwin3 win3 0 pulse(0 1m {50u+9.0u} 0.1u 0.1u 0.1u 50u)
+rwin3 win3 0 1k
+vwin4 win4 0 pulse(0 1m {50u+9.4u} 0.1u 0.1u 0.1u 50u)
+rwin4 win4 0 1k
+vwin5 win5 0 pulse(0 1m {50u+9.8u} 0.1u 0.1u 0.1u 50u)
+rwin5 win5 0 1k
+vwin6 win6 0 pulse(0 1m {50u+10.2u} 0.1u 0.1u 0.1u 50u)
+rwin6 win6 0 1k
+vwin7 win7 0 pulse(0 1m {50u+10.6u} 0.1u 0.1u 0.1u 50u)
+rwin7 win7 0 1k
+vwin8 win8 0 pulse(0 1m {50u+11.0u} 0.1u 0.1u 0.1u 50u)
+rwin8 win8 0 1k
+vwin9 win9 0 pulse(0 1m {50u+11.4u} 0.1u 0.1u 0.1u 50u)
+rwin9 win9 0 1k
+vwin10 win10 0 pulse(0 1m {50u+11.8u} 0.1u 0.1u 0.1u 50u)
+rwin10 win10 0 1k
+vwin11 win11 0 pulse(0 1m {50u+12.2u} 0.1u 0.1u 0.1u 50u)
+rwin11 win11 0 1k
+vwin12 win12 0 pulse(0 1m {50u+12.6u} 0.1u 0.1u 0.1u 50u)
+rwin12 win12 0 1k
+
 vreset reset_source vss pwl(0 0 75u 0 75.02u {vdd})
 rreset reset_source rst_n 1k
 vtrim4 trim4_source vss dc {vdd*floor(code/16)}

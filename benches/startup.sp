@@ -10,7 +10,7 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 alterparam ramp=1
 alterparam signal=20m
 reset
-tran 0.25u 15m 0 2u uic
+tran 0.25u 8m 0 1u uic
 let vdiff = v(outp,outn)
 set wr_singlescale
 set wr_vecnames

@@ -8,23 +8,25 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 
 .control
 * Read a quiet run behind +20 mV electrodes
+* Chopping starts at 0.6 ms. The shift is a difference of runs that settle alike, so
+* five periods from 1.6 ms are read, before the electrodes have settled.
 alterparam offset=20m
 alterparam rsource=51k
 alterparam csource=47n
 reset
-tran 0.25u 2.6m 0 1u
-meas tran out_quiet avg v(outp,outn) from=2.1m to=2.6m
+tran 0.25u 2.1m 0 1u
+meas tran out_quiet avg v(outp,outn) from=1.6m to=2.1m
 
 * Bounce 400 mVpp at 1 MHz from the start, at two phases against clk
 alterparam bounce=0.4
 reset
-tran 0.25u 2.6m 0 1u
-meas tran out_early avg v(outp,outn) from=2.1m to=2.6m
+tran 0.25u 2.1m 0 1u
+meas tran out_early avg v(outp,outn) from=1.6m to=2.1m
 
 alterparam bounce_delay=250n
 reset
-tran 0.25u 2.6m 0 1u
-meas tran out_late avg v(outp,outn) from=2.1m to=2.6m
+tran 0.25u 2.1m 0 1u
+meas tran out_late avg v(outp,outn) from=1.6m to=2.1m
 
 print out_quiet out_early out_late
 .endc

@@ -68,7 +68,36 @@ Every bench uses ngspice's default trapezoidal method, with a 1 us step limit, a
 
 A run of the logic alone under a debugger, with a breakpoint in the kit's compiled PSP model, showed the mechanism. At a clock edge ngspice's trial step grows from 2 to 4 to 8 ns, or after a lost breakpoint jumps to a tenth of the step limit, and one step then spans the whole switching cascade from clk through clk_n and clk_buf into the flops' internal clock nodes and stack nodes. The kit's PSP model has no voltage limiting, so Newton's method moves these few-femtofarad nodes by volts, then kilovolts, and after about 23 iterations the solution is NaN. Every retry starts from that NaN, so no smaller step or solver option recovers, which is why they all stopped at the same time. Node vdd is named only because it is the first node that the convergence test reads. Switching off the model's junction, gate-current, GIDL and impact-ionisation terms one at a time (in copies of the model cards, for the diagnosis only) changed nothing. A clock written as a piecewise-linear source with a vertex every 1 to 4 ns along each edge let some of these runs through and not others, and the blanking timer's crossing, which has no breakpoint, failed the same way. It was not kept.
 
-No mend in the circuit or in an estimate has been found yet, so every whole-amplifier transient row stays open in signoff/pending. A mend must keep the flops' clock from switching inside the same step as the clock receiver, for example an edge that ngspice's step control can see or a delay longer than one step between the receiver and the flops.
+ngspice's OSDI interface evaluates the model at the last Newton iterate, with no predictor, so a step that fails from NaN cannot recover at any smaller size. No change to the circuit or to an estimate removes the hazard, because every kit gate switches within a few picoseconds once its input crosses. What can be controlled is the step at the moments when a cascade switches, and these moments are known: the receiver and the flops switch 6 to 26 ns into each clk edge, and clkd crosses 8.3 to 12.2 us after each edge over the corners. The shared bench fixture therefore carries pulse sources on nodes that nothing else touches, whose corners are ngspice breakpoints. Ten of them hold the step under 0.5 ns from 6 to 26 ns into each edge, and thirteen hold it under 0.1 us from 7.8 to 13 us after each edge. The clock itself keeps its 20 ns edges.
+
+The marker spacing was chosen from scratch runs of the whole amplifier (not kept) with 1 ms to 5 ms of chopping at tt, ss_cold, ff_hot and ss at 0 C and 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time points
+     - Result
+     - CPU per simulated ms
+   * - none beyond the 1 us step limit
+     - stops 6 ns into the first clk edge after reset at ss_cold (100.006 us)
+     - about 40 s
+   * - every 1 ns over 40 ns of each clk edge
+     - stops 12 ns into a clk edge (ss at 1.2 V) and at a clkd crossing (tt, 609 us)
+     - 36 s
+   * - as above, with a 0.25 us step limit
+     - stops at clkd crossings (tt at 2.86 ms, ss at 1.2 V at 259 us)
+     - 80 to 90 s
+   * - as above, with points every 0.25 us from 6 to 16 us after each edge
+     - stops 10 ns into a clk edge (ff_hot, 4.9 ms) and at a clkd crossing (ss at 1.2 V, 859 us)
+     - 90 to 95 s
+   * - every 1 ns at the edges, every 0.1 us from 6 to 16 us
+     - all three 5 ms runs go through
+     - 127 to 136 s
+   * - every 0.5 ns at the edges, every 0.1 us from 7 to 14 us
+     - twelve 1.5 ms runs (three corners, four input levels) go through
+     - 113 to 133 s
+
+The ss run at 1.2 V that stopped 12 ns into an edge with 1 ns spacing went through with 0.5 ns and 0.25 ns spacing. With the 1 ns points, gear integration stopped earlier at every corner, and newtrunc and itl4 from 3 to 50 stopped at the same times. The markers are a property of the benches, not of the circuit, and a run that stops still fails its row.
 
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
