@@ -11,7 +11,8 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 alterparam signal=5m
 reset
 tran 0.25u 2.6m 0 1u
-meas tran out_plus avg v(outp,outn) from=2.1m to=2.6m
+let vdiff = v(outp)-v(outn)
+meas tran out_plus avg vdiff from=2.1m to=2.6m
 let vcm = (v(outp)+v(outn))/2-v(vss)
 meas tran cm_plus avg vcm from=2.1m to=2.6m
 let iin = i(vsignalp)
@@ -20,46 +21,30 @@ meas tran in_plus avg iin from=2.1m to=2.6m
 alterparam signal=-5m
 reset
 tran 0.25u 2.6m 0 1u
-meas tran out_minus avg v(outp,outn) from=2.1m to=2.6m
+let vdiff = v(outp)-v(outn)
+meas tran out_minus avg vdiff from=2.1m to=2.6m
 let vcm = (v(outp)+v(outn))/2-v(vss)
 meas tran cm_minus avg vcm from=2.1m to=2.6m
 let iin = i(vsignalp)
 meas tran in_minus avg iin from=2.1m to=2.6m
 
-alterparam signal=15m
-reset
-tran 0.25u 2.6m 0 1u
-meas tran out_plus15 avg v(outp,outn) from=2.1m to=2.6m
-
 alterparam signal=25m
 reset
 tran 0.25u 2.6m 0 1u
-meas tran out_plus25 avg v(outp,outn) from=2.1m to=2.6m
+let vdiff = v(outp)-v(outn)
+meas tran out_plus25 avg vdiff from=2.1m to=2.6m
 let vcm = (v(outp)+v(outn))/2-v(vss)
 meas tran cm_plus25 avg vcm from=2.1m to=2.6m
-let vdiff = v(outp,outn)
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat vdiff vcm
 
-alterparam signal=-15m
-reset
-tran 0.25u 2.6m 0 1u
-meas tran out_minus15 avg v(outp,outn) from=2.1m to=2.6m
-
-alterparam signal=-25m
-reset
-tran 0.25u 2.6m 0 1u
-meas tran out_minus25 avg v(outp,outn) from=2.1m to=2.6m
-
-* Report gain, gain with the electrode offset, common mode and the gain behind 51 kohm electrodes
+* Report gain, common mode and the gain behind 51 kohm electrodes
 let gain = (out_plus - out_minus) / 10m
-let gain_offset_positive = (out_plus25 - out_plus15) / 10m
-let gain_offset_negative = (out_minus15 - out_minus25) / 10m
 let cm_output_v = (cm_plus + cm_minus) / 2
 let cm_shift_mv = (cm_plus25 - cm_output_v) * 1e3
 let input_resistance_mohm = abs(10m / (in_plus - in_minus)) / 1e6
 let gain_electrode = gain * input_resistance_mohm / (input_resistance_mohm + 2 * 51k / 1e6)
-print gain gain_offset_positive gain_offset_negative cm_output_v cm_shift_mv input_resistance_mohm gain_electrode
+print gain cm_output_v cm_shift_mv input_resistance_mohm gain_electrode
 .endc
 .end

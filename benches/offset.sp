@@ -11,7 +11,8 @@ alterparam rsource=51k
 alterparam csource=47n
 reset
 tran 0.25u 2.6m 0 1u
-meas tran vout avg v(outp,outn) from=2.1m to=2.6m
+let vdiff = v(outp)-v(outn)
+meas tran vout avg vdiff from=2.1m to=2.6m
 let vos_uv = vout / 20 * 1e6
 print vos_uv
 .endc

@@ -5,13 +5,19 @@
 
 xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
 
+* time points through the supply ramp
+* The logic switches at unknown times while vdd rises, so the step is held
+* under 1 ns for the first 12 us, as the fixture does at the clock edges.
+vrampmark rampmark 0 pulse(0 1m 0 1n 1n 1n 4n 3000)
+rrampmark rampmark 0 1k
+
 .control
 * Ramp the supply from zero with no operating point, +20 mV from the tester
 alterparam ramp=1
 alterparam signal=20m
 reset
 tran 0.25u 8m 0 1u uic
-let vdiff = v(outp,outn)
+let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vdiff

@@ -15,18 +15,21 @@ alterparam rsource=51k
 alterparam csource=47n
 reset
 tran 0.25u 2.1m 0 1u
-meas tran out_quiet avg v(outp,outn) from=1.6m to=2.1m
+let vdiff = v(outp)-v(outn)
+meas tran out_quiet avg vdiff from=1.6m to=2.1m
 
 * Bounce 400 mVpp at 1 MHz from the start, at two phases against clk
 alterparam bounce=0.4
 reset
 tran 0.25u 2.1m 0 1u
-meas tran out_early avg v(outp,outn) from=1.6m to=2.1m
+let vdiff = v(outp)-v(outn)
+meas tran out_early avg vdiff from=1.6m to=2.1m
 
 alterparam bounce_delay=250n
 reset
 tran 0.25u 2.1m 0 1u
-meas tran out_late avg v(outp,outn) from=1.6m to=2.1m
+let vdiff = v(outp)-v(outn)
+meas tran out_late avg vdiff from=1.6m to=2.1m
 
 print out_quiet out_early out_late
 .endc

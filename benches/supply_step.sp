@@ -12,12 +12,14 @@ alterparam rsource=51k
 alterparam csource=47n
 reset
 tran 0.25u 3.0m 0 1u
-meas tran out_steady avg v(outp,outn) from=2.5m to=3.0m
+let vdiff = v(outp)-v(outn)
+meas tran out_steady avg vdiff from=2.5m to=3.0m
 
 alterparam stepped=1
 reset
 tran 0.25u 3.0m 0 1u
-meas tran out_stepped avg v(outp,outn) from=2.5m to=3.0m
+let vdiff = v(outp)-v(outn)
+meas tran out_stepped avg vdiff from=2.5m to=3.0m
 
 print out_steady out_stepped
 .endc

@@ -14,11 +14,13 @@ alterparam code={code}
 alterparam signal=5m
 reset
 tran 0.25u 2.6m 0 1u
-meas tran out_plus avg v(outp,outn) from=2.1m to=2.6m
+let vdiff = v(outp)-v(outn)
+meas tran out_plus avg vdiff from=2.1m to=2.6m
 alterparam signal=-5m
 reset
 tran 0.25u 2.6m 0 1u
-meas tran out_minus avg v(outp,outn) from=2.1m to=2.6m
+let vdiff = v(outp)-v(outn)
+meas tran out_minus avg vdiff from=2.1m to=2.6m
 let gain = (out_plus - out_minus) / 10m
 print gain
 .endc

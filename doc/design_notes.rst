@@ -99,6 +99,20 @@ The marker spacing was chosen from scratch runs of the whole amplifier (not kept
 
 The ss run at 1.2 V that stopped 12 ns into an edge with 1 ns spacing went through with 0.5 ns and 0.25 ns spacing. With the 1 ns points, gear integration stopped earlier at every corner, and newtrunc and itl4 from 3 to 50 stopped at the same times. The markers are a property of the benches, not of the circuit, and a run that stops still fails its row.
 
+With these time points the runs that stopped at clock edges go through, but a run of `signoff run` on commit 5ebe5ca still stopped at three clkd crossings: 8.72 us after a clk edge at ss_cold (function at 1.1 ms, start-up at 2.2 and 2.7 ms) and 10.2 us after an edge at tt (function at 2.16 ms, start-up at 1.31 ms). At the ss_cold stop, the last accepted steps were 6 to 26 ns long while the timer's first output inverter was switching, so even 0.1 us spacing leaves steps far longer than the inverters' and the gates' transitions. The step cannot be held finer over the whole window where clkd may cross without multiplying the cost, so the mend has to be in the circuit: the timer's output and the blanking gates after it must switch so that no step spans a fast cascade. That is open.
+
+The supply ramp of the start-up bench has the same hazard, because the logic switches at unknown times while vdd rises. Without time points it stopped within 2 us at tt and ff_hot. The start-up deck therefore holds the step under 1 ns for its first 12 us, which let 80 us runs at tt, ss_cold and ff_hot through.
+
+Differential measures
+---------------------
+
+The first benches measured the output as ``meas tran ... avg v(outp,outn)``. ngspice's meas takes a vector name there, not a difference, so every such measure failed, which no run showed while the transients stopped earlier. Each bench now forms ``let vdiff = v(outp)-v(outn)`` after the transient and measures vdiff.
+
+Bench cost
+----------
+
+With the fixture's time points the whole amplifier costs about 75 to 90 CPU-s per simulated millisecond at tt and up to about 140 at ff_hot, against 30 to 45 without them. A 2.6 ms run from reset therefore takes 4 to 6 CPU-minutes. The function bench is split into function (+5, -5 and +25 mV) and function_offset (+-15 and +-25 mV) so that each stays under an hour at every corner, and the substrate runs read five periods from 1.6 ms. The offset row (60 runs) and the trimmed-gain row (about 72 runs) cannot fit a CI run of about an hour on 8 cores, so their benches are out of the CI configuration, and the substrate run with the other n-well tie is out too. Shorter runs with the electrodes and the low-pass preset are the way back in.
+
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
 
