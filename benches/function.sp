@@ -40,10 +40,11 @@ set wr_vecnames
 wrdata function.dat vdiff vcm
 
 * Report gain, common mode and the gain behind 51 kohm electrodes
-let gain = (out_plus - out_minus) / 10m
-let cm_output_v = (cm_plus + cm_minus) / 2
+* Each transient keeps its measures in its own plot, tran1 to tran3 in run order.
+let gain = (tran1.out_plus - tran2.out_minus) / 10m
+let cm_output_v = (tran1.cm_plus + tran2.cm_minus) / 2
 let cm_shift_mv = (cm_plus25 - cm_output_v) * 1e3
-let input_resistance_mohm = abs(10m / (in_plus - in_minus)) / 1e6
+let input_resistance_mohm = abs(10m / (tran1.in_plus - tran2.in_minus)) / 1e6
 let gain_electrode = gain * input_resistance_mohm / (input_resistance_mohm + 2 * 51k / 1e6)
 print gain cm_output_v cm_shift_mv input_resistance_mohm gain_electrode
 .endc

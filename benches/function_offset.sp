@@ -33,8 +33,9 @@ let vdiff = v(outp)-v(outn)
 meas tran out_minus25 avg vdiff from=2.1m to=2.6m
 
 * Report the gain between 15 and 25 mV on each side
-let gain_offset_positive = (out_plus25 - out_plus15) / 10m
-let gain_offset_negative = (out_minus15 - out_minus25) / 10m
+* Each transient keeps its measures in its own plot, tran1 to tran4 in run order.
+let gain_offset_positive = (tran2.out_plus25 - tran1.out_plus15) / 10m
+let gain_offset_negative = (tran3.out_minus15 - out_minus25) / 10m
 print gain_offset_positive gain_offset_negative
 .endc
 .end

@@ -31,5 +31,4 @@ tran 0.25u 2.1m 0 1u
 let vdiff = v(outp)-v(outn)
 meas tran out_late avg vdiff from=1.6m to=2.1m
 
-print out_quiet out_early out_late
 .endc

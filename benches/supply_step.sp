@@ -21,6 +21,5 @@ tran 0.25u 3.0m 0 1u
 let vdiff = v(outp)-v(outn)
 meas tran out_stepped avg vdiff from=2.5m to=3.0m
 
-print out_steady out_stepped
 .endc
 .end

@@ -21,7 +21,7 @@ reset
 tran 0.25u 2.6m 0 1u
 let vdiff = v(outp)-v(outn)
 meas tran out_minus avg vdiff from=2.1m to=2.6m
-let gain = (out_plus - out_minus) / 10m
+let gain = (tran1.out_plus - out_minus) / 10m
 print gain
 .endc
 """

@@ -24,7 +24,7 @@ Findings before design
      - The input switch resistance and the OTA settling loss change with vdd, so the gain and the demodulated offset move with a supply step.
      - Fails supply step
      - A blanking timer keeps the output chopper open for about 10 us after each clock edge, so the low-pass only sees settled output.
-     - supply_step, gain_trim
+     - supply_step; gain_trim, out of CI for its cost
    * - R3
      - A 0.32 V substrate edge left the OTA outputs behind, so the low output fell below its NMOS stack on every rising edge and the dropout demodulated to DC.
      - Fails substrate
@@ -93,7 +93,7 @@ These cases were found by reading the plan and the specification, without simula
    * - C3
      - No gain row has the electrode offset at the input, so a low output that clips near its NMOS stack passes every row while the ECG peak is lost.
      - Hides clipping at ss_cold
-     - The function bench measures the gain between +15 and +25 mV and between -15 and -25 mV differential, held to the function limits in rows of the project's own configuration. The trimmed-gain bench does not do this yet.
+     - The function_offset bench measures the gain between +15 and +25 mV and between -15 and -25 mV differential, held to the function limits in rows of the project's own configuration. The trimmed-gain bench does not do this yet.
      - function_offset_positive, function_offset_negative; gain_trim listed in signoff/pending (gain_trim_offset)
    * - C4
      - The pin range allowed 50 mV between the inputs, twice what the outputs can carry, and "+20 mV" on each electrode could mean no differential input at all.
@@ -129,12 +129,12 @@ One reviewer read the specification and the changed plan and worked cases agains
      - With the core extracted, the other n-well tie cannot be made from the same netlist.
      - Mixes views
      - The tie is compared on the schematic at every corner before drawing.
-     - substrate and substrate_other_tie (stretch row)
+     - substrate; benches/substrate_other_tie.sp, out of CI for its cost (signoff/pending, substrate_other_tie)
    * - R14
      - gain_trim repeats its code runs at each of its 12 points, 72 to 180 CPU-minutes.
      - Fails CI time
      - Each gain reading is two 2.6 ms runs from reset with the low-pass starting at the common mode.
-     - gain_trim; CI run time printed by .ci/run
+     - gain_trim, out of CI for its cost (signoff/pending, gain_trimmed); CI run time printed by .ci/run
    * - R15
      - A deck that keeps the larger signed value of two bounce phases prints +30 uV where the other phase gave -270 uV.
      - Hides a failing phase

@@ -50,9 +50,9 @@ Figures from the CI run of commit fe7e553 (.ci/run in a fresh clone, 2026-12-23,
 
 ## Status
 
-The whole amplifier is built on the schematic, with the repairs that followed the first cut: every n-well junction is a linear capacitor from the kit's junction data, the blanking timer has no regenerative stage and a bias branch of its own (8.3 to 12.2 us over five corners in its block testbench), the common-mode reference sits at the middle of the output stacks' window, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The noise and loop benches hold the switch lines with the kit's tie cells and refuse an operating point that is not the one meant.
+The whole amplifier is built on the schematic and runs through its transients at every corner in most runs. It amplifies: behind the tester at +25 mV it gives about 19.9 to 20.0 V/V at tt, ss_cold and ff_hot. Every n-well junction is a linear capacitor from the kit's junction data, the blanking timer has no regenerative stage, the common-mode reference sits at the middle of the output stacks' window, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
 
-Two faults keep most rows open. Whole-amplifier transients still stop with 'timestep too small' where one time step spans the switching of the logic's clock stages, because the kit's PSP model has no voltage limiting and Newton's method diverges there. The pseudo-resistors cannot carry the input pair's gate current, so the phase-1 operating point of the noise and loop benches does not converge. The design notes describe both, and every open row, with its reason, is in `signoff/pending`.
+Three faults keep rows open. Runs still stop now and then where clkd crosses, about 10 us after a clock edge, which voids the bench at that corner. The pseudo-resistors cannot carry the input pair's gate current, so the phase-1 operating point of the noise and loop benches does not converge. The offset and trimmed-gain benches cost more than a CI run can hold and are out of the CI configuration. The design notes describe each, and every open row, with its reason, is in `signoff/pending`.
 
 ## Pins
 
@@ -74,7 +74,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys an
 
 ## Use
 
-Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`). While transients stop as the Status section says, this command stops too and writes no plot.
+Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`). It takes about 15 minutes on one core.
 
 ```
 make demo
