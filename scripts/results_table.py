@@ -27,11 +27,11 @@ def judged(row, value):
 def printed(folder):
     """Return {figure: value} of the 'name = number' lines of a run that ended cleanly, else {}."""
     found = {}
-    for log in ("command.log", "run.log"):
+    for log in ("command.log", "run.log", "post.log"):
         path = folder / log
         if path.exists():
             # Drop a run that failed, because a failed measure leaves a stale value behind
-            failed = r"Traceback|SimulationError" if log == "command.log" else r"(?i:timestep too small)|^Error"
+            failed = r"(?i:timestep too small)|^Error" if log == "run.log" else r"Traceback|SimulationError"
             if re.search(failed, path.read_text(), re.M):
                 return {}
             for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()):

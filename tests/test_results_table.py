@@ -18,6 +18,14 @@ def test_retried_command_keeps_its_figures(tmp_path):
     assert results_table.printed(tmp_path) == {"gain": 19.9}
 
 
+def test_post_script_figures_join_the_deck(tmp_path):
+    (tmp_path / "run.log").write_text("out_quiet           =  3.9e-01 from=  1.6e-03 to=  2.1e-03\n")
+    (tmp_path / "post.log").write_text("shift_uv = -54.43\n")
+    assert results_table.printed(tmp_path) == {"shift_uv": -54.43}
+    (tmp_path / "post.log").write_text("shift_uv = 1.0\nTraceback (most recent call last):\n")
+    assert results_table.printed(tmp_path) == {}
+
+
 def test_failed_run_gives_no_figure(tmp_path):
     (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-4\nidd_ua = -0.000000e+00\n")
     assert results_table.printed(tmp_path) == {}

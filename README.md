@@ -18,7 +18,7 @@ The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors c
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the CI run of commit fe7e553 (.ci/run in a fresh clone, 2026-12-23, 1,297 s), on the schematic. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points or samples show the worst one measured.
+Figures from the CI run of commit d004f27 (.ci/run in a fresh clone with ../shared beside it, 2026-12-23, 2,825 s), on the schematic. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points or samples show the worst one measured.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -26,33 +26,32 @@ Figures from the CI run of commit fe7e553 (.ci/run in a fresh clone, 2026-12-23,
 | offset | -20 to 20 | uV | - | - | - | not measured |
 | noise | at most 70 | nV/rtHz | - | - | - | not measured |
 | noise_stretch | at most 40 | nV/rtHz | - |  |  | not measured, stretch |
-| substrate | -100 to 100 | uV | - | - | - | not measured |
-| supply_step | -10 to 10 | uV | - | - | - | not measured |
-| supply_current | at most 16 | uA | - |  |  | not measured |
-| function_typical | 19.1 to 20.9 | V/V | - |  |  | not measured |
-| function | 19.1 to 20.9 | V/V | - | - | - | not measured |
+| substrate | -100 to 100 | uV | 2.505 | -54.43 | -22.42 | met |
+| supply_step | -10 to 10 | uV | 3.205 | 2.81 | -14.31 | unmet |
+| supply_current | at most 16 | uA | 14.14 |  |  | met |
+| function_typical | 19.1 to 20.9 | V/V | 19.97 |  |  | met |
+| function | 19.1 to 20.9 | V/V | 19.97 | 19.9 | 19.96 | met |
 | stability_differential | at least 60 | deg | - | - | 102.8 | partly measured |
 | stability_common_mode | at least 45 | deg | - | - | 66.58 | partly measured |
-| startup | at most 5 | ms | - | - | - | not measured |
+| startup | at most 5 | ms | - | - | 1.347 | partly measured |
 | model_gain | -0.3 to 0.3 | % | - | - | - | not measured |
 | logic_bench | at most 0 |  | - |  |  | not measured |
 | logic_reset | at most 0 |  | - |  |  | not measured |
 | flow_setup | at least 0 | ns | - |  |  | not measured |
 | flow_hold | at least 0 | ns | - |  |  | not measured |
 | flow_routing | at most 0 |  | - |  |  | not measured |
-| function_offset_positive | 19.1 to 20.9 | V/V | - | - | - | not measured |
-| function_offset_negative | 19.1 to 20.9 | V/V | - | - | - | not measured |
-| output_common_mode_shift | -20 to 20 | mV | - | - | - | not measured |
-| substrate_other_tie | -100 to 100 | uV | - | - | - | not measured, stretch |
+| function_offset_positive | 19.1 to 20.9 | V/V | - | - | 19.92 | partly measured |
+| function_offset_negative | 19.1 to 20.9 | V/V | - | - | 19.92 | partly measured |
+| output_common_mode_shift | -20 to 20 | mV | 18.56 | 4.646 | 11.61 | met |
 | stability_reset | at least 45 | deg | 87.5 | 85.74 | 88.47 | met |
 
 <!-- end of results -->
 
 ## Status
 
-The whole amplifier is built on the schematic and runs through its transients at every corner in most runs. It amplifies: behind the tester at +25 mV it gives about 19.9 to 20.0 V/V at tt, ss_cold and ff_hot. Every n-well junction is a linear capacitor from the kit's junction data, the blanking timer has no regenerative stage, the common-mode reference sits at the middle of the output stacks' window, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
+The whole amplifier is built on the schematic, and in the CI run of commit d004f27 its gain at code 16 is 19.97 V/V at tt, 19.90 V/V at ss_cold and 19.96 V/V at ff_hot. The output of that run's +25 mV transient at tt is plotted in `doc/function_tt.png`, which `scripts/plot_function.py` writes from the function bench's output file. Every n-well junction is a linear capacitor from the kit's junction data, the blanking timer has no regenerative stage, the common-mode reference sits at the middle of the output stacks' window, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
 
-Three faults keep rows open. Runs still stop now and then where clkd crosses, about 10 us after a clock edge, which voids the bench at that corner. The pseudo-resistors cannot carry the input pair's gate current, so the phase-1 operating point of the noise and loop benches does not converge. The offset and trimmed-gain benches cost more than a CI run can hold and are out of the CI configuration. The design notes describe each, and every open row, with its reason, is in `signoff/pending`.
+Three faults keep rows open. Some runs still stop where clkd crosses, about 10 us after a clock edge, and one stop voids the bench at that corner. The pseudo-resistors cannot carry the input pair's gate current, so the phase-1 operating point of the noise and loop benches does not converge. The offset and trimmed-gain benches cost more than a CI run can hold and are out of the CI configuration. The design notes describe each, and every open row, with its reason, is in `signoff/pending`.
 
 ## Pins
 
