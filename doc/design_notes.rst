@@ -108,6 +108,8 @@ Differential measures
 
 The first benches measured the output as ``meas tran ... avg v(outp,outn)``. ngspice's meas takes a vector name there, not a difference, so every such measure failed, which no run showed while the transients stopped earlier. Each bench now forms ``let vdiff = v(outp)-v(outn)`` after the transient and measures vdiff.
 
+A figure that combines several transients, such as the gain from the +5 and -5 mV runs, also failed, because each transient starts a new plot and the earlier measures are not visible in it. The decks now name each run's plot (tran1, tran2 and so on, in run order), and the substrate and supply-step decks leave the combining to their post script.
+
 Bench cost
 ----------
 
