@@ -52,6 +52,7 @@ let vg_error_mv = ((vgp_v + vgn_v) / 2 - cm_op_v) * 1e3
 print vgp_v vgn_v cm_op_v vg_error_mv
 
 * Refer the output noise at 10 kHz to the differential input
+alter @vsignalp[acmag] = 1
 noise v(outp,outn) vsignalp lin 1 10k 10k
 setplot noise1
 let vn_nv = inoise_spectrum * 1e9
@@ -66,10 +67,10 @@ else
 end
 
 * Check that rhigh makes its thermal noise, against a plain 1 Mohm resistor
-let rhigh_ohm = op1.v(sense) / 1n
 noise v(quiet) iquiet lin 1 1k 1k
 noise v(plain) iplain lin 1 1k 1k
-let rhigh_noise_ratio = noise3.onoise_spectrum / noise5.onoise_spectrum / sqrt(rhigh_ohm / 1meg)
+let rhigh_ohm = op1.v(sense) / 1n
+let rhigh_noise_ratio = noise2.onoise_spectrum / noise3.onoise_spectrum / sqrt(rhigh_ohm / 1meg)
 print rhigh_noise_ratio
 .endc
 .end

@@ -7,7 +7,7 @@
 xhold p1 p1b p2 p2b q1 q1b q2 q2b rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss reset_state
 xblank clk clkd ibias vdd vss blank
 xpath inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss signal_path
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss ibias signal_path
 xcore gatep gaten oap oan vcmref ibias vdd vss core
 lgatep vgp gatep 1e9
 lgaten vgn gaten 1e9

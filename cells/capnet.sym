@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 320 100 320 {}
-L 4 -100 -20 -100 320 {}
-L 4 100 -20 100 320 {}
+L 4 -100 400 100 400 {}
+L 4 -100 -20 -100 400 {}
+L 4 100 -20 100 400 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=xp dir=in}
 L 4 -120 0 -100 0 {}
 T {xp} -95 -6 0 0 0.2 0.2 {}
@@ -75,5 +75,20 @@ T {vdd} 95 74 0 1 0.2 0.2 {}
 B 5 117.5 97.5 122.5 102.5 {name=vss dir=inout}
 L 4 100 100 120 100 {}
 T {vss} 95 94 0 1 0.2 0.2 {}
-T {@symname} -40 325 0 0 0.25 0.25 {}
+B 5 -122.5 297.5 -117.5 302.5 {name=q1 dir=in}
+L 4 -120 300 -100 300 {}
+T {q1} -95 294 0 0 0.2 0.2 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=q1b dir=in}
+L 4 -120 320 -100 320 {}
+T {q1b} -95 314 0 0 0.2 0.2 {}
+B 5 -122.5 337.5 -117.5 342.5 {name=q2 dir=in}
+L 4 -120 340 -100 340 {}
+T {q2} -95 334 0 0 0.2 0.2 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=q2b dir=in}
+L 4 -120 360 -100 360 {}
+T {q2b} -95 354 0 0 0.2 0.2 {}
+B 5 -122.5 377.5 -117.5 382.5 {name=ibias dir=in}
+L 4 -120 380 -100 380 {}
+T {ibias} -95 374 0 0 0.2 0.2 {}
+T {@symname} -40 405 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -17,16 +17,16 @@ xamp inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 .subckt amplifier inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 ibias vdd vss
 xpath inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss signal_path
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss ibias signal_path
 xcore vgp vgn oap oan vcmref ibias vdd vss core
 .ends amplifier
 
 .subckt signal_path inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss ibias
 
 * choppers and capacitors
 xchopin inp inn xp xn agnd p1 p1b p2 p2b rs vdd vss chop_in
-xcaps xp xn vgp vgn oap oan vcmref rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss capnet
+xcaps xp xn vgp vgn oap oan vcmref rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss q1 q1b q2 q2b ibias capnet
 xchopout oap oan outp outn q1 q1b q2 q2b vdd vss chop_out
 
 * wire loads

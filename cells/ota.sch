@@ -83,66 +83,66 @@ C {devices/lab_pin.sym} 1980 220 0 0 {name=l_1980_220 lab=vbp}
 C {devices/lab_pin.sym} 2020 250 2 0 {name=l_2020_250 lab=pairsrc}
 C {devices/lab_pin.sym} 2020 220 2 0 {name=l_2020_220 lab=vdd}
 T {tail 5 uA, long for PSRR} 2060 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MIP1 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MIP1 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 410 2 0 {name=l_20_410 lab=pairsrc}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l_-20_440 lab=vgp}
 C {devices/lab_pin.sym} 20 470 2 0 {name=l_20_470 lab=foldn}
 C {devices/lab_pin.sym} 20 440 2 0 {name=l_20_440 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 440 0 0 {name=MIP2 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 60 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 440 0 0 {name=MIP2 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 410 2 0 {name=l_420_410 lab=pairsrc}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l_380_440 lab=vgp}
 C {devices/lab_pin.sym} 420 470 2 0 {name=l_420_470 lab=foldn}
 C {devices/lab_pin.sym} 420 440 2 0 {name=l_420_440 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 460 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 440 0 0 {name=MIP3 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 460 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 440 0 0 {name=MIP3 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 410 2 0 {name=l_820_410 lab=pairsrc}
 C {devices/lab_pin.sym} 780 440 0 0 {name=l_780_440 lab=vgp}
 C {devices/lab_pin.sym} 820 470 2 0 {name=l_820_470 lab=foldn}
 C {devices/lab_pin.sym} 820 440 2 0 {name=l_820_440 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 860 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=MIP4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 860 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=MIP4 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1220 410 2 0 {name=l_1220_410 lab=pairsrc}
 C {devices/lab_pin.sym} 1180 440 0 0 {name=l_1180_440 lab=vgp}
 C {devices/lab_pin.sym} 1220 470 2 0 {name=l_1220_470 lab=foldn}
 C {devices/lab_pin.sym} 1220 440 2 0 {name=l_1220_440 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 1260 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 440 0 0 {name=MIP5 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 1260 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 440 0 0 {name=MIP5 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1620 410 2 0 {name=l_1620_410 lab=pairsrc}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l_1580_440 lab=vgp}
 C {devices/lab_pin.sym} 1620 470 2 0 {name=l_1620_470 lab=foldn}
 C {devices/lab_pin.sym} 1620 440 2 0 {name=l_1620_440 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 1660 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 440 0 0 {name=MIN1 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 1660 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 440 0 0 {name=MIN1 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2020 410 2 0 {name=l_2020_410 lab=pairsrc}
 C {devices/lab_pin.sym} 1980 440 0 0 {name=l_1980_440 lab=vgn}
 C {devices/lab_pin.sym} 2020 470 2 0 {name=l_2020_470 lab=foldp}
 C {devices/lab_pin.sym} 2020 440 2 0 {name=l_2020_440 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 2060 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MIN2 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 2060 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MIN2 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 630 2 0 {name=l_20_630 lab=pairsrc}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l_-20_660 lab=vgn}
 C {devices/lab_pin.sym} 20 690 2 0 {name=l_20_690 lab=foldp}
 C {devices/lab_pin.sym} 20 660 2 0 {name=l_20_660 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 660 0 0 {name=MIN3 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 660 0 0 {name=MIN3 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 630 2 0 {name=l_420_630 lab=pairsrc}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l_380_660 lab=vgn}
 C {devices/lab_pin.sym} 420 690 2 0 {name=l_420_690 lab=foldp}
 C {devices/lab_pin.sym} 420 660 2 0 {name=l_420_660 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 660 0 0 {name=MIN4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 460 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 660 0 0 {name=MIN4 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 630 2 0 {name=l_820_630 lab=pairsrc}
 C {devices/lab_pin.sym} 780 660 0 0 {name=l_780_660 lab=vgn}
 C {devices/lab_pin.sym} 820 690 2 0 {name=l_820_690 lab=foldp}
 C {devices/lab_pin.sym} 820 660 2 0 {name=l_820_660 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 660 0 0 {name=MIN5 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 860 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 660 0 0 {name=MIN5 l=1.6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1220 630 2 0 {name=l_1220_630 lab=pairsrc}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l_1180_660 lab=vgn}
 C {devices/lab_pin.sym} 1220 690 2 0 {name=l_1220_690 lab=foldp}
 C {devices/lab_pin.sym} 1220 660 2 0 {name=l_1220_660 lab=pairwell}
-T {weak inversion, five per side, 70 uS} 1260 640 0 0 0.2 0.2 {}
+T {weak inversion, 12/1.6 sets gate leak against flicker} 1260 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=MSP l=8u w=14.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=3.456p ad=2.736p ps=22.08u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1620 630 2 0 {name=l_1620_630 lab=foldp}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l_1580_660 lab=ibias}
@@ -303,9 +303,9 @@ C {devices/lab_pin.sym} 0 1790 2 0 {name=l_0_1790 lab=vss}
 T {vdd well 60 x 60 um, junction at 1.2 V} 60 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 1760 0 0 {name=DWP
 model=cparasitic
-C=73.0f
+C=44.0f
 spiceprefix=X
 format="C@name @pinlist @C"}
 C {devices/lab_pin.sym} 400 1730 2 0 {name=l_400_1730 lab=pairwell}
 C {devices/lab_pin.sym} 400 1790 2 0 {name=l_400_1790 lab=vss}
-T {pair well 30 x 25 um, junction at 0.85 V} 460 1740 0 0 0.2 0.2 {}
+T {pair well 14 x 25 um, junction at 0.85 V} 460 1740 0 0 0.2 0.2 {}
