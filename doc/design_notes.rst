@@ -113,14 +113,20 @@ A figure that combines several transients, such as the gain from the +5 and -5 m
 Bench cost
 ----------
 
-With the fixture's time points the whole amplifier costs about 75 to 90 CPU-s per simulated millisecond at tt and up to about 140 at ff_hot, against 30 to 45 without them. A 2.6 ms run from reset therefore takes 4 to 6 CPU-minutes. The function bench is split into function (+5, -5 and +25 mV) and function_offset (+-15 and +-25 mV) so that each stays under an hour at every corner, and the substrate runs read five periods from 1.6 ms. The offset row (60 runs) and the trimmed-gain row (about 72 runs) cannot fit a CI run of about an hour on 8 cores, so their benches are out of the CI configuration, and the substrate run with the other n-well tie is out too. Shorter runs with the electrodes and the low-pass preset are the way back in.
+With the fixture's time points the whole amplifier costs about 75 to 90 CPU-s per simulated millisecond at tt and up to about 140 at ff_hot, against 30 to 45 without them. A 2.6 ms run from reset therefore takes 4 to 6 CPU-minutes. The function bench is split into function (+5, -5 and +25 mV) and function_offset (+-15 and +-25 mV) so that each stays under an hour at every corner, and the substrate runs read five periods from 1.6 ms. The trimmed-gain row (about 72 runs) cannot fit a CI run of about an hour on 8 cores, so its bench is out of the CI configuration, and the substrate run with the other n-well tie is out too. The offset row runs its 20 samples at tt alone, as the row asks, which is 20 runs of 2.6 ms, about 100 CPU-minutes.
+
+The offset bench reads behind the electrodes, whose 51 kohm and 47 nF settle with 2.4 ms. The input current that the chopper draws leaves a drop across them that still moves during the reading, so the bench adds the drop's remaining change, its slope over the reading times the time constant, to the offset it reads. In two samples at tt this term was under 0.08 uV.
 
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
 
 Once the wells were linear capacitors, the DC operating point with the amplifier held in phase 1 no longer converged, and with rshunt (a diagnosis only) vgp settled at 1.46 V. The back-to-back diode-connected pseudo-resistors can carry only the reverse device's leakage, about a picoampere, while the input pair's gate current is about 19 pA per side at tt (9 pA at ss_cold, 47 pA at ff_hot). The capnet block testbench gives a high-pass corner of 0.21 Hz at 0 V and leaves vgp at 0.076 V against outputs at 0.45 V, pulled down by switch junction leakage. The first cut only seemed to work because its dantenna well estimates leaked about 50 pA and forward-biased the pseudo-resistors.
 
-A gate-biased pseudo-resistor that holds vg within 10 to 15 mV against 60 pA was tried in the capnet block testbench (scratch, not kept). Its conductance of about 6 nS took the gain at code 16 from 20.0 to 14.5 V/V and put the high-pass corner near 1 kHz, so it was not kept. Carrying the gate current and keeping the feedback path above 5 Gohm needs either a common-mode path to the reference that the differential loop does not see, or a smaller gate current in the input pair. Until then the noise and loop benches print no figure: they refuse an operating point where vgp and vgn sit more than 50 mV from the output common mode. In the CI run of commit fe7e553 the phase-1 operating point converged only at ff_hot, where leakage balances the gate current with vg 28 mV under the output common mode, and there the loop bench gave 102.8 degrees (differential, unity gain at 133 kHz) and 66.6 degrees (common mode, 224 kHz). The noise analysis at ff_hot did not converge in its own operating point. Whole-amplifier transients are not affected over their few milliseconds, because rs sets vg at reset and the gate current moves it by about 1 mV per millisecond.
+A gate-biased pseudo-resistor that holds vg within 10 to 15 mV against 60 pA was tried in the capnet block testbench (not kept). Its conductance of about 6 nS took the gain at code 16 from 20.0 to 14.5 V/V and put the high-pass corner near 1 kHz.
+
+The pseudo-resistors are now regulated strings. Each side has eight PMOS of 0.15/5 um in series between vg and a copy of its output's average. The copy is sampled with 40 fF caps that q1 and q2 switch onto a 1.5 pF hold, and a unity buffer of 19 nA drives the string's far end from it, so the string sees the output's average and not the chopped output. The gate of the string sits one diode below its middle node, set by a follower, a matched diode and a cascode, and the diode carries 1/192 of a 3.1 nA sink taken from ibias. The string then looks like about 3.5 Gohm at 0 V (3.54, 3.63 and 3.38 Gohm at tt, ss_cold and ff_hot in the capnet block testbench) and conducts more as its voltage grows, so it carries the gate current with a small drop. The input pair went from 5 x 20/2 um to 5 x 12/1.6 um per side, which roughly halves its gate current (9.2 pA per side at tt in the capnet block testbench).
+
+At the phase-one operating point (noise bench, signoff sim on commit 03fc5c5), vg sits 31.6, 19.3 and -16.0 mV from the output common mode at tt, ss_cold and ff_hot, and the operating point converges at every corner. The smaller pair raises the noise at 10 kHz to 62.0, 58.2 and 73.5 nV/rtHz, so ff_hot misses the 70 nV/rtHz row. The loop bench gives 106.8, 97.1 and 106.1 degrees differential and 78.4, 64.5 and 76.7 degrees common mode. In the capnet block testbench the gain at codes 0, 16 and 31 is 21.12, 20.10 and 19.24 V/V at tt.
 
 Common-mode reference
 ---------------------
