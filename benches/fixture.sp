@@ -4,6 +4,7 @@
 * Decks change these with alterparam, then reset.
 .param code=16 signal=0 offset=0 rsource=1k csource=1e-18
 .param ramp=0 stepped=0 step_time=1.5m bounce=0 bounce_delay=0 agnd_level=0.2
+.param turn=1 signal_after=0
 
 * supplies and substrate
 * The start-up ramp takes 10 us, and a supply step of 100 mV goes toward the middle of the range.
@@ -87,8 +88,9 @@ rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
 * electrodes or tester, offset split across the inputs
-vsignalp sourcep 0 dc {agnd_level+(offset+signal)/2}
-vsignaln sourcen 0 dc {agnd_level-(offset+signal)/2}
+* The signal turns to signal_after at the time turn, which lies past the run unless a deck sets it.
+vsignalp sourcep 0 pwl(0 {agnd_level+(offset+signal)/2} {turn} {agnd_level+(offset+signal)/2} {turn+20n} {agnd_level+(offset+signal_after)/2})
+vsignaln sourcen 0 pwl(0 {agnd_level-(offset+signal)/2} {turn} {agnd_level-(offset+signal)/2} {turn+20n} {agnd_level-(offset+signal_after)/2})
 rsourcep sourcep inp {rsource}
 rsourcen sourcen inn {rsource}
 csourcep sourcep inp {csource}

@@ -8,11 +8,16 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 .control
 * Start every run from reset, so the low-pass starts at the common mode
 * Chopping starts at 0.6 ms and the low-pass has settled by 2.1 ms, so five periods from 2.1 ms are read.
+* Three periods from 0.75 ms also give the settled value that the shorter benches read
+* (benches/settled.py), as gain_settled beside gain.
 alterparam signal=5m
 reset
 tran 0.25u 2.6m 0 1u
 let vdiff = v(outp)-v(outn)
 meas tran out_plus avg vdiff from=2.1m to=2.6m
+meas tran early_plus_w1 avg vdiff from=0.75m to=0.85m
+meas tran early_plus_w2 avg vdiff from=0.85m to=0.95m
+meas tran early_plus_w3 avg vdiff from=0.95m to=1.05m
 let vcm = (v(outp)+v(outn))/2-v(vss)
 meas tran cm_plus avg vcm from=2.1m to=2.6m
 let iin = i(vsignalp)
@@ -23,6 +28,9 @@ reset
 tran 0.25u 2.6m 0 1u
 let vdiff = v(outp)-v(outn)
 meas tran out_minus avg vdiff from=2.1m to=2.6m
+meas tran early_minus_w1 avg vdiff from=0.75m to=0.85m
+meas tran early_minus_w2 avg vdiff from=0.85m to=0.95m
+meas tran early_minus_w3 avg vdiff from=0.95m to=1.05m
 let vcm = (v(outp)+v(outn))/2-v(vss)
 meas tran cm_minus avg vcm from=2.1m to=2.6m
 let iin = i(vsignalp)

@@ -6,36 +6,33 @@
 xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
 
 .control
-* Start every run from reset, so the low-pass starts at the common mode
-* Chopping starts at 0.6 ms and the low-pass has settled by 2.1 ms, so five periods from 2.1 ms are read.
+* Read both signs of each level in one run from reset
+* Chopping starts at 0.6 ms and the low-pass then settles as one exponential, so three
+* whole periods before the turn and three after it give each settled output
+* (benches/settled.py). The signal turns mid-phase, 25 us after a clk edge.
+alterparam turn=1.075m
 alterparam signal=15m
+alterparam signal_after=-15m
 reset
-tran 0.25u 2.6m 0 1u
+tran 0.25u 1.45m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_plus15 avg vdiff from=2.1m to=2.6m
+meas tran out_plus15_w1 avg vdiff from=0.75m to=0.85m
+meas tran out_plus15_w2 avg vdiff from=0.85m to=0.95m
+meas tran out_plus15_w3 avg vdiff from=0.95m to=1.05m
+meas tran out_minus15_w1 avg vdiff from=1.15m to=1.25m
+meas tran out_minus15_w2 avg vdiff from=1.25m to=1.35m
+meas tran out_minus15_w3 avg vdiff from=1.35m to=1.45m
 
 alterparam signal=25m
+alterparam signal_after=-25m
 reset
-tran 0.25u 2.6m 0 1u
+tran 0.25u 1.45m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_plus25 avg vdiff from=2.1m to=2.6m
-
-alterparam signal=-15m
-reset
-tran 0.25u 2.6m 0 1u
-let vdiff = v(outp)-v(outn)
-meas tran out_minus15 avg vdiff from=2.1m to=2.6m
-
-alterparam signal=-25m
-reset
-tran 0.25u 2.6m 0 1u
-let vdiff = v(outp)-v(outn)
-meas tran out_minus25 avg vdiff from=2.1m to=2.6m
-
-* Report the gain between 15 and 25 mV on each side
-* Each transient keeps its measures in its own plot, tran1 to tran4 in run order.
-let gain_offset_positive = (tran2.out_plus25 - tran1.out_plus15) / 10m
-let gain_offset_negative = (tran3.out_minus15 - out_minus25) / 10m
-print gain_offset_positive gain_offset_negative
+meas tran out_plus25_w1 avg vdiff from=0.75m to=0.85m
+meas tran out_plus25_w2 avg vdiff from=0.85m to=0.95m
+meas tran out_plus25_w3 avg vdiff from=0.95m to=1.05m
+meas tran out_minus25_w1 avg vdiff from=1.15m to=1.25m
+meas tran out_minus25_w2 avg vdiff from=1.25m to=1.35m
+meas tran out_minus25_w3 avg vdiff from=1.35m to=1.45m
 .endc
 .end

@@ -1,7 +1,8 @@
 """Whole-amplifier runs for the command benches"""
 
-from cliset import spice
+from cliset import measure, spice
 
+# Windows of whole periods before and after the input turns (see benches/function_offset.sp)
 GAIN_DECK = """
 .include {root}/cells/core.spice
 .include {root}/cells/cliset.spice
@@ -12,17 +13,17 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 .control
 alterparam code={code}
 alterparam signal=5m
+alterparam signal_after=-5m
+alterparam turn=1.075m
 reset
-tran 0.25u 2.6m 0 1u
+tran 0.25u 1.45m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_plus avg vdiff from=2.1m to=2.6m
-alterparam signal=-5m
-reset
-tran 0.25u 2.6m 0 1u
-let vdiff = v(outp)-v(outn)
-meas tran out_minus avg vdiff from=2.1m to=2.6m
-let gain = (tran1.out_plus - out_minus) / 10m
-print gain
+meas tran out_plus_w1 avg vdiff from=0.75m to=0.85m
+meas tran out_plus_w2 avg vdiff from=0.85m to=0.95m
+meas tran out_plus_w3 avg vdiff from=0.95m to=1.05m
+meas tran out_minus_w1 avg vdiff from=1.15m to=1.25m
+meas tran out_minus_w2 avg vdiff from=1.25m to=1.35m
+meas tran out_minus_w3 avg vdiff from=1.35m to=1.45m
 .endc
 """
 
@@ -31,4 +32,5 @@ def gain(name, code, header=None):
     """Return the gain at a trim code from +5 and -5 mV at the tester source."""
     body = GAIN_DECK.format(root=spice.ROOT, code=int(code))
     deck = "\n".join([f"* Cliset gain at code {code}", header or spice.header(), spice.cells(), body, ".end"])
-    return spice.printed(spice.run(deck, name), "gain")
+    settled = measure.settled_outputs(spice.run(deck, name), ["out_plus", "out_minus"])
+    return (settled["out_plus"] - settled["out_minus"]) / 10e-3

@@ -80,3 +80,33 @@ def settle_time(time, value, final, tolerance):
         if abs(v - final) > tolerance:
             last, outside = t, True
     return last if outside else time[0]
+
+
+def settled_value(first, second, third, largest_ratio=0.9):
+    """Return the value that three consecutive window means of a first-order settling approach.
+
+    The low-pass at the output settles as one exponential once chopping runs, so the
+    means over equal whole-period windows form a geometric sequence towards the final
+    value, and Aitken's extrapolation gives that value from three of them.
+    """
+    values = [first, second, third]
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise ValueError(f"window means must be finite numbers: {values}")
+    step_in = second - first
+    step_out = third - second
+    scale = max(abs(v) for v in values)
+    if abs(step_in) <= 1e-12 * scale and abs(step_out) <= 1e-12 * scale:
+        return third
+    if step_in == 0:
+        raise ValueError(f"not a settling sequence: {values}")
+    ratio = step_out / step_in
+    if not 0 <= ratio <= largest_ratio:
+        raise ValueError(f"not a settling sequence (ratio {ratio:.3g}): {values}")
+    return third + step_out * ratio / (1 - ratio)
+
+
+def settled_outputs(log, names):
+    """Return the settled value of each name from its window means name_w1 to name_w3 printed in a log."""
+    from cliset.spice import printed
+
+    return {name: settled_value(*(printed(log, f"{name}_w{k}") for k in (1, 2, 3))) for name in names}

@@ -139,3 +139,35 @@ Phase-one operating point
 -------------------------
 
 The first cut held phase 1 by stopping the clock and passing node voltages as nodesets, and its operating point came out in reset. The noise and loop benches now hold every switch line with the kit's tie cells (benches/phase_one.spice and benches/reset_state.spice), print each line at the operating point and give no figure when a line is not at its level.
+
+Settled outputs from short runs
+-------------------------------
+
+Once chopping starts at 0.6 ms, the output low-pass settles as one exponential, about 0.65 per period at tt, so a 2.6 ms run still reads the output about 0.07% short. The benches that read a gain from short runs (function_offset, gain_trim) take the means over three whole periods and extrapolate them to their final value with Aitken's formula (cliset.measure.settled_value), which is exact for a geometric sequence. Each run reads one sign from 0.75 to 1.05 ms, then the fixture's source turns to the other sign at 1.075 ms, 25 us after a clk edge, and the run reads three more periods up to 1.45 ms. One run then replaces two of 2.6 ms.
+
+On the +25 mV run of the function bench at tt (signoff sim on commit 03fc5c5), the periods from 0.65, 0.75, 0.85, 0.95 and 1.05 ms all extrapolate to 0.49938 V, against 0.49901 V read at 2.1 to 2.6 ms and 0.49925 V in the last period. The function_offset run at tt then gave 0.49938 V for +25 mV and 19.973 and 19.978 V/V. The function bench keeps its long runs and also prints gain_settled from three periods of its own runs, so every CI run compares the two methods at every corner.
+
+Supply step at ff_hot
+---------------------
+
+The supply step moves the output by -15.75 uV at the input at ff_hot behind the electrodes, and by -16.27 uV with the tester's 1 kohm source (signoff sim on commit 03fc5c5), so the electrodes are not the cause. It is a gain change of about 0.08%. The core block testbench at ff, 70 C, with bcs resistors and capacitors, gives an open-loop gain at 0.2 V of swing on each side of 77.4 dB at 1.32 V and 73.7 dB at 1.22 V. Both the folding sinks and the PMOS sources sit at their saturation edge there (margins of -24 mV and -4 mV at 1.32 V). Their drain voltages are set by I x R drops (rppd for the fold node, rhigh under the PMOS cascode bias) fed from the fixed ibias, so they shrink with bcs resistors while the devices' saturation voltage grows with temperature. At ss_cold the same drops are large, and the PMOS sources keep 0.15 V more than they need.
+
+Longer resistors were tried in the core block testbench (not in the whole amplifier):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rppd RBN, rhigh RBP and RBX (um)
+     - ff_hot gain at 0.2 V, 1.32 and 1.22 V (dB)
+     - ss_cold gain at 0.25 V (dB)
+   * - 537, 149 (as built)
+     - 77.4, 73.7
+     - 63.5
+   * - 640, 149
+     - 79.4, 75.8
+     - 38.8
+   * - 537, 175
+     - 80.4, 76.0
+     - 65.3
+
+Each longer drop helps ff_hot a little and takes the window that ss_cold needs, so none was kept. The cure is a cascode bias that tracks the devices' saturation voltage rather than a resistor, which changes the drawn core and is open.

@@ -104,3 +104,50 @@ def test_printed_values():
         spice.printed(log, "missing")
     with pytest.raises(spice.SimulationError, match="not a number"):
         spice.printed("x = abc\n", "x")
+
+
+def test_settled_value_of_an_exponential():
+    # Window means of 1 - 0.5 * 0.6**k settle to 1
+    assert measure.settled_value(0.5, 0.7, 0.82) == pytest.approx(1.0, rel=1e-12)
+    # Falling towards 1 from above, and the negative mirror image
+    assert measure.settled_value(1.5, 1.3, 1.18) == pytest.approx(1.0, rel=1e-12)
+    assert measure.settled_value(-0.5, -0.7, -0.82) == pytest.approx(-1.0, rel=1e-12)
+    # A factor of two in the remaining step is visible
+    assert measure.settled_value(0.5, 0.75, 0.875) == pytest.approx(1.0, rel=1e-12)
+    assert measure.settled_value(0.5, 0.75, 0.875) != pytest.approx(0.9375, rel=1e-3)
+
+
+def test_settled_value_of_a_settled_sequence():
+    assert measure.settled_value(0.25, 0.25, 0.25) == 0.25
+    assert measure.settled_value(0.0, 0.0, 0.0) == 0.0
+
+
+def test_settled_value_rejects_what_does_not_settle():
+    with pytest.raises(ValueError, match="settling"):
+        measure.settled_value(1.0, 2.0, 4.0)
+    with pytest.raises(ValueError, match="settling"):
+        measure.settled_value(1.0, 0.0, 1.0)
+    with pytest.raises(ValueError, match="settling"):
+        measure.settled_value(1.0, 1.0, 1.5)
+    with pytest.raises(ValueError, match="settling"):
+        measure.settled_value(0.0, 0.5, 0.98)
+
+
+def test_settled_value_rejects_garbled_input():
+    with pytest.raises(ValueError, match="finite"):
+        measure.settled_value(0.5, float("nan"), 0.82)
+    with pytest.raises(ValueError, match="finite"):
+        measure.settled_value(0.5, "0.7", 0.82)
+    with pytest.raises(ValueError, match="finite"):
+        measure.settled_value(True, 0.7, 0.82)
+
+
+def test_settled_outputs_from_a_log():
+    log = "out_plus_w1 = 0.5\nout_plus_w2 = 0.7\nout_plus_w3 = 0.82\nout_minus_w1 = -0.5\nout_minus_w2 = -0.7\nout_minus_w3 = -0.82\n"
+    settled = measure.settled_outputs(log, ["out_plus", "out_minus"])
+    assert settled["out_plus"] == pytest.approx(1.0)
+    assert settled["out_minus"] == pytest.approx(-1.0)
+    with pytest.raises(spice.SimulationError, match="no value"):
+        measure.settled_outputs(log.replace("out_plus_w2", "out_pluz_w2"), ["out_plus"])
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        measure.settled_outputs(log.replace("= 0.7", "= garbled"), ["out_plus"])
