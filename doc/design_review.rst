@@ -24,7 +24,7 @@ Findings before design
      - The input switch resistance and the OTA settling loss change with vdd, so the gain and the demodulated offset move with a supply step.
      - Fails supply step
      - A blanking timer keeps the output chopper open for about 10 us after each clock edge, so the low-pass only sees settled output.
-     - supply_step; gain_trim, out of CI for its cost
+     - supply_step; gain_trim
    * - R3
      - A 0.32 V substrate edge left the OTA outputs behind, so the low output fell below its NMOS stack on every rising edge and the dropout demodulated to DC.
      - Fails substrate
@@ -133,8 +133,8 @@ One reviewer read the specification and the changed plan and worked cases agains
    * - R14
      - gain_trim repeats its code runs at each of its 12 points, 72 to 180 CPU-minutes.
      - Fails CI time
-     - Each gain reading is two 2.6 ms runs from reset with the low-pass starting at the common mode.
-     - gain_trim, out of CI for its cost (signoff/pending, gain_trimmed); CI run time printed by .ci/run
+     - Each gain reading is one 1.45 ms run from reset with the low-pass starting at the common mode, reading both signs and extrapolating three whole periods of each to the settled output (design notes, settled outputs from short runs).
+     - gain_trim at its 12 points; gain_settled beside gain in the function bench; tests/test_measure.py; CI run time printed by .ci/run
    * - R15
      - A deck that keeps the larger signed value of two bounce phases prints +30 uV where the other phase gave -270 uV.
      - Hides a failing phase
