@@ -171,3 +171,26 @@ Longer resistors were tried in the core block testbench (not in the whole amplif
      - 65.3
 
 Each longer drop helps ff_hot a little and takes the window that ss_cold needs, so none was kept. The cure is a cascode bias that tracks the devices' saturation voltage rather than a resistor, which changes the drawn core and is open.
+
+Noise at ff_hot
+---------------
+
+The noise bench gives 62.0, 58.2 and 73.5 nV/rtHz at tt, ss_cold and ff_hot (signoff sim on commit 03fc5c5), so ff_hot misses the 70 nV/rtHz row. Its device contributions at ff_hot put the input pair at about half of the output noise power, with the pair's flicker noise at 28%. The folding sinks, the CMFB sinks and sources and the gain boosters' input devices make most of the rest. The boosters' share only makes sense if the fold nodes see a low resistance, and they do, because the folding sinks sit at their saturation edge at ff_hot (supply step at ff_hot, above). Three attempts are recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Noise at ff_hot (nV/rtHz)
+     - Why not kept
+   * - input pair 5 x 20/2 um per side (before the regulated pseudo-resistors)
+     - 68.6 (scratch run of the whole amplifier's .noise)
+     - about twice the gate current, which the pseudo-resistors would have to carry with vg further from the output common mode
+   * - input pair 5 x 12/1.6 um per side (as built)
+     - 73.5
+     - kept for its gate current
+   * - fold-node reference rppd RBN from 537 to 640 um, which puts the sinks in saturation at ff_hot
+     - 67.1 (60.8 at tt)
+     - the open-loop gain at 0.25 V of swing at ss_cold falls from 63.5 to 38.8 dB (core block testbench)
+
+The same cure as for the supply step is open: cascode and fold-node biases that track the devices' saturation voltage instead of an I x R drop from the fixed ibias.
