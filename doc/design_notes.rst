@@ -194,3 +194,8 @@ The noise bench gives 62.0, 58.2 and 73.5 nV/rtHz at tt, ss_cold and ff_hot (sig
      - the open-loop gain at 0.25 V of swing at ss_cold falls from 63.5 to 38.8 dB (core block testbench)
 
 The same cure as for the supply step is open: cascode and fold-node biases that track the devices' saturation voltage instead of an I x R drop from the fixed ibias.
+
+Reset operating point at ss_cold
+--------------------------------
+
+With the regulated pseudo-resistors, the function and function_offset benches stopped at ss_cold before their first time step, with 'Transient op failed' and every node NaN (signoff sim on commit a85df7c). In reset q1 and q2 are both low, so each 40 fF sample node of the regulators sits between two switches that are off and has no DC path but their leakage, which is about an attoampere at 0 C. At tt the transient operating point still found a solution. Each sample node now has a small NMOS switch on rs to the output that it samples, as the hold capacitors already had, and the reset operating point converges with dynamic gmin stepping alone at ss_cold.
