@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := chop_in capnet ota cmfb chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists logic test pytest signoff demo blocks clean
+.PHONY: all netlists logic test pytest signoff demo blocks crossings clean
 
 all: netlists logic
 
@@ -43,13 +43,14 @@ demo: all
 
 # Run every block testbench at tt with plain ngspice
 blocks: all
-	@mkdir -p $(BUILD)/blocks
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/blocks/.spiceinit
-	@for bench in benches/blocks/*_tb.sp; do \
-	  echo "== $$bench"; \
-	  (cd benches/blocks && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/blocks ngspice -b $$(basename $$bench)) \
-	    > $(BUILD)/blocks/$$(basename $$bench .sp).log 2>&1 || echo "failed: see $(BUILD)/blocks/$$(basename $$bench .sp).log"; \
-	done
+	$(PYTHON) scripts/block_benches.py $(BUILD)/blocks tt
+
+# Run every block testbench at the crossings of the ranges
+# ss and ff at the other end's supply, and each with the other end's resistors and capacitors
+CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+
+crossings: all
+	$(PYTHON) scripts/block_benches.py $(BUILD)/crossings $(CROSSINGS)
 
 clean:
 	rm -rf $(BUILD)

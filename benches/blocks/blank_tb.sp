@@ -1,12 +1,7 @@
 blank block testbench
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.include ../../build/cells/blank.spice
-.temp 27
-.param vsup=1.2
+.include corner.sp
+.include ../../cells/blank.spice
 
 * supplies, vss through 200 ohm
 Rsub vss 0 200

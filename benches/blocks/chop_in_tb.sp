@@ -1,12 +1,8 @@
 chop_in block testbench
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.include ../../build/cells/chop_in.spice
-.temp 27
-.param vsup=1.2 bounce=0 phase1=1 phase2=0 reset=0
+.include corner.sp
+.include ../../cells/chop_in.spice
+.param bounce=0 phase1=1 phase2=0 reset=0
 
 * supplies and gate drive, referred to vss
 Vss vss 0 {-bounce}

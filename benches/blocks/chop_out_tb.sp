@@ -1,12 +1,7 @@
 chop_out block testbench
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.include ../../build/cells/chop_out.spice
-.temp 27
-.param vsup=1.2
+.include corner.sp
+.include ../../cells/chop_out.spice
 
 * supplies, phase 1 closed
 Vss vss 0 0

@@ -1,11 +1,9 @@
 chopgen block testbench
 
-.lib cornerMOSlv.lib mos_tt
+.include corner.sp
 .include sg13g2_stdcell.spice
-.include ../../build/chopgen/chopgen.spice
+.include ../../chopgen/chopgen.spice
 
-.param vsup=1.2
-.temp 27
 * A flop latch node holds about 1 fC, below the default chgtol, and with the
 * default tolerances held latches flipped on quiet clock ramps. Keep chgtol,
 * abstol and trtol low.

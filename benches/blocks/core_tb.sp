@@ -1,15 +1,11 @@
 Cliset core block testbench
 
-.param vsupply=1.2 cin=20p cfb=1p cload=0.2p
+.include corner.sp
+.param vsupply={vsup} cin=20p cfb=1p cload=0.2p
 .csparam vsupply={vsupply}
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.temp 27
-.include ../../build/cells/ota.spice
-.include ../../build/cells/cmfb.spice
-.include ../../cells/core.spice
+.include ../../cells/ota.spice
+.include ../../cells/cmfb.spice
+.include ../../../cells/core.spice
 
 * supply and bias
 vsup vsrc 0 {vsupply}
