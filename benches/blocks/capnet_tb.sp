@@ -153,15 +153,18 @@ alterparam mode=2
 reset
 dc vgp -0.32 0.32 2m
 let current = -i(vgp)
-let rinc = 1/deriv(current)
+* Invert the conductance at each reading, because the sweep can hold the current flat between two points.
+let ginc = deriv(current)
 let across = v(vgp) - v(oan)
 foreach volt -0.3 -0.1 0 0.1 0.3
   meas dc string_current find current when across=$volt
-  meas dc string_rinc find rinc when across=$volt
+  meas dc string_ginc find ginc when across=$volt
+  let string_rinc = 1/string_ginc
   echo "string_current_$volt = $&string_current"
   echo "string_rinc_$volt = $&string_rinc"
 end
-meas dc string_rinc_drop find rinc when across=$drop_volt
+meas dc string_ginc_drop find ginc when across=$drop_volt
+let string_rinc_drop = 1/string_ginc_drop
 echo "string_rinc_at_drop = $&string_rinc_drop"
 set rdrop = $&string_rinc_drop
 
