@@ -133,3 +133,92 @@ Phase-one operating point
 -------------------------
 
 The first cut held phase 1 by stopping the clock and passing node voltages as nodesets, and its operating point came out in reset. The noise and loop benches now hold every switch line with the kit's tie cells (benches/phase_one.spice and benches/reset_state.spice), print each line at the operating point and give no figure when a line is not at its level.
+
+Block testbenches at the crossings
+----------------------------------
+
+Each block testbench in benches/blocks reads its models, temperature and supply from an include, ``corner.sp``, that ``scripts/block_benches.py`` writes into the run folder of each case. The include holds the ``.lib`` lines for the MOS, resistor, capacitor and diode corners, ``.temp`` and ``.param vsup``. The capnet testbench also reads ``levels.sp``, which holds the output common mode, the reference and the input pair's gate current printed by the core testbench of the same case, so the core always runs first. Each testbench runs from its own copy in ``build/crossings/<case>/`` with the kit's .spiceinit, one ngspice process per run and at most three at once. A run that stops, prints no figure or fails its own checks is listed at the end, and the target then exits non-zero. ``make blocks`` runs the same testbenches at tt into ``build/blocks/tt``.
+
+You run the crossings with the command below. It takes about 10 minutes with three runs at once.
+
+::
+
+   make crossings
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Transistors
+     - Resistors and capacitors
+     - Temperature (C)
+     - Supply (V)
+   * - ss_cold_high
+     - ss
+     - wcs
+     - 0
+     - 1.32
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 70
+     - 1.08
+   * - ss_cold_bcs
+     - ss
+     - bcs
+     - 0
+     - 1.08
+   * - ff_hot_wcs
+     - ff
+     - wcs
+     - 70
+     - 1.32
+
+The table gives the figures from ``make crossings`` with the cells of commit 03fc5c5, and from ``make blocks`` at tt for comparison. A dash is a figure that the run did not print. The needs are those of the plan's budgets and levels table. The blanking timer and the output chopper are being redesigned, so their figures will be taken again.
+
+.. csv-table::
+   :header: "Testbench", "Figure", "Needs", "tt", "ss_cold_high", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs"
+
+   "chop_in", "NMOS on-resistance, clean (ohm)", "at most 3 k", "484", "402", "596", "771", "401"
+   "chop_in", "NMOS on-resistance, vss 0.16 V low (ohm)", "conducts", "812", "630", "1032", "2068", "529"
+   "chop_in", "reset switch on-resistance (ohm)", "", "1042", "868", "1273", "1716", "845"
+   "chop_in", "charge into Cin when phase 1 opens (fC)", "", "-0.87", "-0.99", "-0.77", "-0.62", "-1.16"
+   "capnet", "gain at code 0", "above 20", "21.12", "21.15", "-", "-", "21.11"
+   "capnet", "gain at code 16", "about 20", "20.10", "20.13", "-", "-", "20.10"
+   "capnet", "gain at code 31", "below 20", "19.24", "19.26", "-", "-", "19.23"
+   "capnet", "high-pass corner at 0 V (Hz)", "under 50", "38.2", "36.3", "-", "-", "36.0"
+   "capnet", "vgp less oan with the gate current (mV)", "", "35.8", "16.5", "20.7", "16.5", "23.5"
+   "capnet", "vgp shift under the square wave (mV)", "", "-1.11", "-0.58", "-2.99", "-0.61", "-4.50"
+   "core", "supply current (uA)", "", "12.95", "12.35", "13.59", "11.99", "13.67"
+   "core", "output common mode (V)", "0.45 to 0.63", "0.535", "0.527", "0.550", "0.479", "0.585"
+   "core", "reference (V)", "", "0.531", "0.565", "0.506", "0.501", "0.567"
+   "core", "DC gain at the common mode (dB)", "at least 90", "90.1", "95.9", "73.6", "87.4", "89.5"
+   "core", "DC gain at +-0.25 V (dB)", "at least 90", "84.6", "94.7", "40.8", "75.0", "86.8"
+   "core", "output common-mode shift at +-0.25 V (mV)", "under 20", "18.9", "9.8", "36.4", "43.9", "6.9"
+   "core", "tail current change for 100 mV (%)", "under 0.5", "0.42", "0.42", "0.49", "0.91", "0.32"
+   "core", "tail saturation margin (mV)", "above 0", "147", "222", "78", "31", "282"
+   "core", "differential loop unity gain (kHz)", "", "129", "130", "123", "145", "110"
+   "core", "differential phase margin (deg)", "at least 60", "89.8", "89.8", "89.7", "89.7", "89.8"
+   "core", "common-mode phase margin (deg)", "at least 45", "61.8", "58.6", "61.3", "60.8", "63.3"
+   "core", "OTA input noise at 10 kHz (nV/rtHz)", "", "55.4", "51.1", "70.5", "53.2", "60.2"
+   "chopgen", "non-overlap gap, least (ns)", "1 to 3", "1.33", "1.28", "1.37", "2.01", "0.99"
+   "chopgen", "non-overlap gap, most (ns)", "1 to 3", "1.33", "1.28", "1.37", "2.01", "0.99"
+   "chopgen", "q1 delay after the clk edge (us)", "at least 9.9", "10.00", "10.00", "10.00", "10.00", "10.00"
+   "chopgen", "supply current (nA)", "", "16", "11", "191", "8", "242"
+   "chopgen", "failed checks", "0", "0", "0", "0", "0", "1"
+   "blank", "rising edge delay (us)", "8 time constants to 15", "10.21", "10.12", "9.92", "6.89", "14.70"
+   "blank", "falling edge delay (us)", "8 time constants to 15", "10.01", "9.58", "9.94", "7.20", "13.08"
+   "blank", "current (uA)", "under 0.3", "0.18", "0.20", "0.18", "0.17", "0.30"
+   "chop_out", "low-pass corner (Hz)", "about 1 k", "955", "656", "1553", "1304", "771"
+   "chop_out", "gate on-resistance at 0.45 V (ohm)", "", "6289", "4701", "6877", "35033", "2929"
+   "chop_out", "rhigh (Mohm)", "about 2.5", "2.50", "3.32", "1.70", "1.99", "2.83"
+
+The input chopper works at every crossing. Its NMOS carries the 0.2 V signal with at most 2.1 kohm even with vss 0.16 V low at ss_cold_bcs.
+
+The capacitor network works at ss_cold_high and ff_hot_wcs, where the trim range brackets 20 V/V and the high-pass corner stays near 36 Hz. At ff_hot_low and ss_cold_bcs its first test does not run. The operating point with the ideal OTA stand-in fails under gmin stepping, source stepping and the transient operating point, every node goes to NaN and ngspice reports trouble with node ibias, so the gains and the high-pass corner are not measured there. The other three tests complete at both cases. In scratch runs (not kept) the same operating point converged at both cases when the stand-in's outputs were plain sources at the output common mode. With the stand-in written as a linear controlled source it converged at ff_hot_low only, and at ss_cold_bcs it fell back to a transient operating point that left the hold node at 25 mV against outputs at 0.48 V. The hold node in phase 1 is defined by leakage alone, which is the likely cause.
+
+The core misses at three crossings. At ff_hot_low (ff, 70 C, 1.08 V) the output stacks leave saturation at +-0.25 V (the PMOS cascode by 74 mV and the NMOS sink by 31 mV), so the DC gain falls to 40.8 dB there, which would leave a loop gain of about 14 dB in the amplifier. The gain at the common mode is 73.6 dB, and the output common mode moves 36 mV. At ss_cold_bcs the gain is 87.4 dB at the common mode and 75.0 dB at +-0.25 V, the output common mode moves 44 mV and the tail current moves 0.91% for 100 mV of supply. At ff_hot_wcs the gain is 89.5 dB and 86.8 dB. At ss_cold_high every figure meets its need. The OTA's own input noise at ff_hot_low is 70.5 nV/rtHz, above the 70 nV/rtHz that the noise row allows the whole amplifier.
+
+The chopper logic misses at ff_hot_wcs, where the non-overlap gap is 0.99 ns against the 1 ns least. The logic contains no resistor or capacitor from the kit, so the same run at ff_hot gives the same 0.99 ns, which a run of the testbench at ff_hot confirmed. The gap comes from six delay cells on each side (GapCells in the logic's source), and one more cell on each side would scale it to about 1.15 ns at ff and 2.3 ns at ss with 1.08 V. That is an estimate from the gaps above, not a run. The logic's leakage at 70 C on ff is 0.19 to 0.24 uA, against the 0.1 uA that the current budget gives it at tt.
+
+The blanking timer's delay is compared with 8 time constants of the closed loop, taken as 1/(2 pi f) from the differential loop's unity-gain frequency in the core testbench of the same case (9.9 us at tt, 9.8, 10.4, 8.8 and 11.6 us at the crossings). It falls short at ss_cold_bcs (6.9 us), at ff_hot_low (9.9 us) and on the falling edge at ss_cold_high (9.6 us), and at ff_hot_wcs it draws 0.305 uA against the 0.3 uA limit. The output chopper's corner follows its resistor and capacitor corners from 656 Hz to 1.55 kHz. Both blocks are to be run again after their redesign.

@@ -85,7 +85,7 @@ Run the tests, which are the Python unit tests followed by `signoff run` on ever
 make test
 ```
 
-`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. That target is not part of CI.
+`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. `make crossings` runs them at the crossings of the ranges (ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and each end's transistors against the other end's resistors and capacitors), and the design notes record its figures. Neither target is part of CI.
 
 The benches in `benches/` are plain ngspice decks that include `benches/fixture.sp`, which holds the supplies, the substrate resistor, the clock, reset and trim sources, the tester or electrode sources and the output loads. A deck changes the fixture's parameters with `alterparam` and `reset`, so a shift is always the difference of two runs of one deck.
 
