@@ -137,9 +137,9 @@ The first cut held phase 1 by stopping the clock and passing node voltages as no
 Block testbenches at the crossings
 ----------------------------------
 
-Each block testbench in benches/blocks reads its models, temperature and supply from an include, ``corner.sp``, that ``scripts/block_benches.py`` writes into the run folder of each case. The include holds the ``.lib`` lines for the MOS, resistor, capacitor and diode corners, ``.temp`` and ``.param vsup``. The capnet testbench also reads ``levels.sp``, which holds the output common mode, the reference and the input pair's gate current printed by the core testbench of the same case, so the core always runs first. Each testbench runs from its own copy in ``build/crossings/<case>/`` with the kit's .spiceinit, one ngspice process per run and at most three at once. A run that stops, prints no figure or fails its own checks is listed at the end, and the target then exits non-zero. ``make blocks`` runs the same testbenches at tt into ``build/blocks/tt``.
+Each block testbench in benches/blocks reads its models, temperature and supply from an include, ``corner.sp``, that ``scripts/block_benches.py`` writes into the run folder of each case. The include holds the ``.lib`` lines for the MOS, resistor, capacitor and diode corners, ``.temp`` and ``.param vsup``. The capnet testbench also reads ``levels.sp``, which holds the output common mode, the reference and the input pair's gate current printed by the core testbench of the same case, so the core always runs first. Each testbench runs from its own copy in ``build/crossings/<case>/`` with the kit's .spiceinit, one ngspice process per run and at most three at once. The testbenches include the netlists from ``../../cells``, so they run only from such a copy two levels under the build folder. A run that stops, prints no figure or fails its own checks is listed at the end, and the target then exits non-zero. A failed source step counts as a stop, because the transient operating point that follows can leave a hold node or a latch anywhere. ``make blocks`` runs the same testbenches at tt into ``build/blocks/tt``.
 
-You run the crossings with the command below. It takes about 10 minutes with three runs at once.
+You run the crossings with the command below. It takes about 9 minutes with three runs at once.
 
 ::
 
