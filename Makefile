@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 BUILD ?= build
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := chop_in capnet ota cmfb chop_out blank
+CELLS := chop_in capnet ota cmfb core chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
 .PHONY: all netlists logic test pytest signoff demo blocks clean
@@ -18,6 +18,9 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(BUILD)/cells $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The core's netlist holds the OTA and the common-mode feedback under it
+$(BUILD)/cells/core.spice: cells/ota.sch cells/ota.sym cells/cmfb.sch cells/cmfb.sym
 
 include flow/logic.mk
 

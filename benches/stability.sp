@@ -1,5 +1,5 @@
 * Cliset loop stability on the unchopped path
-.include $ROOT/cells/core.spice
+.include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
 
@@ -10,6 +10,12 @@ xpath inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vgp vgn oap oan vcmref vdd vss ibias signal_path
 xota gatep gaten oap oan pairsrc pairsrc vcmp vcmn vbp ibias vdd vss ota
 xcmfb sensep sensen vcmref vcmp vcmn vbp ibias vdd vss cmfb
+
+* wire loads and well junctions of the opened core, as its schematic estimates them
+cwireoap oap vss 20f
+cwireoan oan vss 20f
+cwellvdd vdd vss 330.6f
+cwellpair pairsrc vss 44f
 
 * differential break at the OTA gates
 * The inductors carry DC and open the loop in AC; alter closes them with 1 nH.

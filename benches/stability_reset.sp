@@ -1,5 +1,5 @@
 * Cliset loop stability in reset
-.include $ROOT/cells/core.spice
+.include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
 

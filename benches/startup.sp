@@ -1,5 +1,5 @@
 * Cliset start-up from a supply ramp
-.include $ROOT/cells/core.spice
+.include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
 

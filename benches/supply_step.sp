@@ -1,5 +1,5 @@
 * Cliset output shift for a 100 mV supply step
-.include $ROOT/cells/core.spice
+.include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
 

@@ -176,11 +176,3 @@ C {sg13g2_pr/rhigh.sym} 2000 880 0 0 {name=RSB w=0.5e-6 l=1000e-6 model=rhigh bo
 C {devices/lab_pin.sym} 2000 850 2 0 {name=l_2000_850 lab=vcmref}
 C {devices/lab_pin.sym} 2000 910 2 0 {name=l_2000_910 lab=refbottom}
 T {matched to RSA, rhigh for area} 2060 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 880 0 0 {name=DWC
-model=cparasitic
-C=106.8f
-spiceprefix=X
-format="C@name @pinlist @C"}
-C {devices/lab_pin.sym} 800 850 2 0 {name=l_800_850 lab=vdd}
-C {devices/lab_pin.sym} 800 910 2 0 {name=l_800_910 lab=vss}
-T {vdd well 40 x 35 um, junction at 1.2 V} 860 860 0 0 0.2 0.2 {}

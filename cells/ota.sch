@@ -183,11 +183,6 @@ C {sg13g2_pr/cap_cmim.sym} 1600 880 0 0 {name=COP model=cap_cmim w=40.8e-6 l=40.
 C {devices/lab_pin.sym} 1600 850 2 0 {name=l_1600_850 lab=oap}
 C {devices/lab_pin.sym} 1600 910 2 0 {name=l_1600_910 lab=vss}
 T {Cout 2.5 pF} 1660 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 880 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X
-format="C@name @pinlist @C"}
-C {devices/lab_pin.sym} 2000 850 2 0 {name=l_2000_850 lab=oap}
-C {devices/lab_pin.sym} 2000 910 2 0 {name=l_2000_910 lab=vss}
-T {output wire load} 2060 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MGTP l=16u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.544p ad=0.544p ps=3.88u pd=3.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 1070 2 0 {name=l_20_1070 lab=vdd}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l_-20_1100 lab=vbp}
@@ -258,11 +253,6 @@ C {sg13g2_pr/cap_cmim.sym} 2000 1320 0 0 {name=CON model=cap_cmim w=40.8e-6 l=40
 C {devices/lab_pin.sym} 2000 1290 2 0 {name=l_2000_1290 lab=oan}
 C {devices/lab_pin.sym} 2000 1350 2 0 {name=l_2000_1350 lab=vss}
 T {Cout 2.5 pF} 2060 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X
-format="C@name @pinlist @C"}
-C {devices/lab_pin.sym} 0 1510 2 0 {name=l_0_1510 lab=oan}
-C {devices/lab_pin.sym} 0 1570 2 0 {name=l_0_1570 lab=vss}
-T {output wire load} 60 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1540 0 0 {name=MGTN l=16u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.544p ad=0.544p ps=3.88u pd=3.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 1510 2 0 {name=l_420_1510 lab=vdd}
 C {devices/lab_pin.sym} 380 1540 0 0 {name=l_380_1540 lab=vbp}
@@ -293,19 +283,3 @@ C {devices/lab_pin.sym} 1980 1540 0 0 {name=l_1980_1540 lab=bldn}
 C {devices/lab_pin.sym} 2020 1570 2 0 {name=l_2020_1570 lab=vss}
 C {devices/lab_pin.sym} 2020 1540 2 0 {name=l_2020_1540 lab=vss}
 T {booster mirror, long for ro} 2060 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=DWV
-model=cparasitic
-C=223.8f
-spiceprefix=X
-format="C@name @pinlist @C"}
-C {devices/lab_pin.sym} 0 1730 2 0 {name=l_0_1730 lab=vdd}
-C {devices/lab_pin.sym} 0 1790 2 0 {name=l_0_1790 lab=vss}
-T {vdd well 60 x 60 um, junction at 1.2 V} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1760 0 0 {name=DWP
-model=cparasitic
-C=44.0f
-spiceprefix=X
-format="C@name @pinlist @C"}
-C {devices/lab_pin.sym} 400 1730 2 0 {name=l_400_1730 lab=pairwell}
-C {devices/lab_pin.sym} 400 1790 2 0 {name=l_400_1790 lab=vss}
-T {pair well 14 x 25 um, junction at 0.85 V} 460 1740 0 0 0.2 0.2 {}

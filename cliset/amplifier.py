@@ -3,7 +3,7 @@
 from cliset import spice
 
 GAIN_DECK = """
-.include {root}/cells/core.spice
+.include {root}/build/cells/core.spice
 .include {root}/cells/cliset.spice
 .include {root}/benches/fixture.sp
 

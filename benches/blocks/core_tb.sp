@@ -7,9 +7,7 @@ Cliset core block testbench
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .temp 27
-.include ../../build/cells/ota.spice
-.include ../../build/cells/cmfb.spice
-.include ../../cells/core.spice
+.include ../../build/cells/core.spice
 
 * supply and bias
 vsup vsrc 0 {vsupply}
@@ -76,6 +74,16 @@ ccmp cinj senp3 1
 ccmn cinj senn3 1
 xcmfb3 senp3 senn3 vcmref3 vcmp3 vcmn3 vbp3 ibias3 vdd 0 cmfb
 bcl loopc 0 v=-(v(oap3)+v(oan3))/2
+
+* output wire loads and vdd wells of each core, and the pair well of the opened one, as the schematic estimates them
+cwireoap1 oap1 0 20f
+cwireoan1 oan1 0 20f
+cwireoap2 oap2 0 20f
+cwireoan2 oan2 0 20f
+cwireoap3 oap3 0 20f
+cwireoan3 oan3 0 20f
+cwellpair3 src3 0 44f
+cwellvdd vdd 0 991.8f
 
 .control
 set num_threads=1
