@@ -3,13 +3,14 @@
 PDK_ROOT ?= /opt/pdk
 BUILD ?= build
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := chop_in capnet ota cmfb core chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists logic test pytest signoff demo blocks clean
+.PHONY: all netlists logic layout test pytest signoff demo blocks clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +22,15 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 
 # The core's netlist holds the OTA and the common-mode feedback under it
 $(BUILD)/cells/core.spice: cells/ota.sch cells/ota.sym cells/cmfb.sch cells/cmfb.sym
+
+# Draw the core with the kit's Magic generators
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl layout/markers.py
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^core:' $(BUILD)/layout/magic.log
+	$(PYTHON_EXE) layout/markers.py $@
 
 include flow/logic.mk
 

@@ -1,0 +1,387 @@
+# Cliset core layout
+
+# Every device comes from the kit's Magic generators (MIM capacitors are painted,
+# because the generator stops at 30 um and the schematic asks for 40.8 um).
+# Each pin gets a Metal2 riser to a Metal3 track of its net in the channel
+# beside its row, and each track reaches the net's Metal4 trunk on the left.
+
+drc off
+cellname rename (UNNAMED) core
+load core
+
+set pitch 0.6
+set gap 2.0
+set channel_margin 0.8
+set pins {}
+set nets {}
+
+# Layout rows, top first
+set rows {
+    {
+        {mos pmos mpsc 3.2 16 {vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp}
+            {vdd topp vdd topn vdd topn vdd topp vdd topp vdd topn vdd topn vdd topp vdd} vdd}
+        {mos pmos mps 6.4 16 {vbp vbp} {topp vdd topn} vdd}
+    }
+    {
+        {mos pmos mt 6.4 16 {vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp}
+            {vdd pairsrc vdd pairsrc vdd pairsrc vdd pairsrc vdd pairsrc vdd} vdd}
+        {mos pmos mb2 6.4 16 {vbp} {vdd vbp} vdd}
+        {mos pmos mgtp 1.6 16 {vbp} {vdd bstp} vdd}
+        {mos pmos mgtn 1.6 16 {vbp} {vdd bstn} vdd}
+        {mos pmos mlp 3.2 16 {vcmp} {vdd vcmp} vdd}
+        {mos pmos mrf 2.56 16 {vbp} {vdd refbottom} vdd}
+    }
+    {
+        {mos pmos mptc1 7 64 {vbp} {vdd spc1} vdd}
+        {mos pmos mptc2 7 64 {vbp} {vdd spc2} vdd}
+        {mos pmos mptd1 7 64 {vbp} {vdd spd1} vdd}
+        {mos pmos mptd2 7 64 {vbp} {vdd spd2} vdd}
+    }
+    {
+        {mos pmos dummyleft 12 1.6 {pairsrc} {pairsrc pairsrc} pairsrc}
+        {mos pmos mip1 12 1.6 {vgp} {pairsrc foldn} pairsrc}
+        {mos pmos min1 12 1.6 {vgn} {pairsrc foldp} pairsrc}
+        {mos pmos min2 12 1.6 {vgn} {pairsrc foldp} pairsrc}
+        {mos pmos mip2 12 1.6 {vgp} {pairsrc foldn} pairsrc}
+        {mos pmos min3 12 1.6 {vgn} {pairsrc foldp} pairsrc}
+        {mos pmos mip3 12 1.6 {vgp} {pairsrc foldn} pairsrc}
+        {mos pmos mip4 12 1.6 {vgp} {pairsrc foldn} pairsrc}
+        {mos pmos min4 12 1.6 {vgn} {pairsrc foldp} pairsrc}
+        {mos pmos min5 12 1.6 {vgn} {pairsrc foldp} pairsrc}
+        {mos pmos mip5 12 1.6 {vgp} {pairsrc foldn} pairsrc}
+        {mos pmos dummyright 12 1.6 {pairsrc} {pairsrc pairsrc} pairsrc}
+    }
+    {
+        {mos pmos mpcp 4 2 {vbpc vbpc vbpc vbpc vbpc} {topp oap topp oap topp oap} vdd}
+        {mos pmos mpcn 4 2 {vbpc vbpc vbpc vbpc vbpc} {topn oan topn oan topn oan} vdd}
+        {mos pmos mb4 4 2 {vbpc} {nbpr vbpc} vdd}
+        {mos pmos mb5 4 2 {vbpc} {nxr vcn} vdd}
+        {mos pmos mgrp 8 4 {vfref} {bstp bldp} vdd}
+        {mos pmos mgfp 8 4 {foldp} {bstp vbcp} vdd}
+        {mos pmos mgfn 8 4 {foldn} {bstn vbcn} vdd}
+        {mos pmos mgrn 8 4 {vfref} {bstn bldn} vdd}
+        {mos pmos mrd 1.6 2 {refgate} {reftop refgate} vdd}
+        {mos pmos mpc1 2 1 {oap} {spc1 vss} vdd}
+        {mos pmos mpc2 2 1 {vcmref} {spc2 vcmn} vdd}
+        {mos pmos mpd2 2 1 {vcmref} {spd2 vcmn} vdd}
+        {mos pmos mpd1 2 1 {oan} {spd1 vss} vdd}
+    }
+    {
+        {mos nmos ms 2.4 8 {ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias}
+            {vss foldp vss foldn vss foldn vss foldp vss foldp vss foldn vss} vss}
+        {mos nmos msc 1.2 8 {vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn}
+            {vss foldp vss foldn vss foldn vss foldp vss foldp vss foldn vss foldn vss foldp vss} vss}
+        {mos nmos mcp 2 2 {vbcp vbcp vbcp vbcp vbcp} {foldp oap foldp oap foldp oap} vss}
+        {mos nmos mcn 2 2 {vbcn vbcn vbcn vbcn vbcn} {foldn oan foldn oan foldn oan} vss}
+    }
+    {
+        {mos nmos mb0 2.4 8 {ibias ibias} {vss ibias vss} vss}
+        {mos nmos mb1 2.4 8 {ibias} {vss nb1} vss}
+        {mos nmos mb3 2.4 8 {ibias} {vss vbpc} vss}
+        {mos nmos mb1c 2.4 8 {vcn} {nb1 vbp} vss}
+        {mos nmos mb6 0.6 8 {vcn} {vfref vcn} vss}
+        {mos nmos mgdp 1.2 16 {bldp} {vss bldp} vss}
+        {mos nmos mgop 1.2 16 {bldp} {vss vbcp} vss}
+        {mos nmos mgon 1.2 16 {bldn} {vss vbcn} vss}
+        {mos nmos mgdn 1.2 16 {bldn} {vss bldn} vss}
+        {mos nmos mln 1.2 8 {vcmn} {vss vcmn} vss}
+        {mos nmos mrs 0.96 8 {ibias} {vss refgate} vss}
+    }
+    {
+        {mos nmos mna1 2 1 {oap} {sna1 vdd} vss}
+        {mos nmos mna2 2 1 {vcmref} {sna2 vcmp} vss}
+        {mos nmos mnb2 2 1 {vcmref} {snb2 vcmp} vss}
+        {mos nmos mnb1 2 1 {oan} {snb1 vdd} vss}
+        {mos nmos mnta1 0.63 8 {ibias} {vss sna1} vss}
+        {mos nmos mnta2 0.63 8 {ibias} {vss sna2} vss}
+        {mos nmos mntb2 0.63 8 {ibias} {vss snb2} vss}
+        {mos nmos mntb1 0.63 8 {ibias} {vss snb1} vss}
+    }
+    {
+        {mos nmos mnda 0.15 210 {vdd} {sna1 sna2} vss}
+    }
+    {
+        {mos nmos mndb 0.15 210 {vdd} {snb1 snb2} vss}
+    }
+    {
+        {res rhigh rbp 149 3 vdd nbpr}
+        {res rhigh rbx 149 3 vdd nxr}
+        {res rhigh rrt 372.5 8 vdd reftop}
+        {res rhigh rsa 1000 20 reftop vcmref}
+        {res rhigh rsb 1000 20 vcmref refbottom}
+        {res rhigh rpdc 845 17 spc1 spc2}
+        {res rhigh rpdd 845 17 spd1 spd2}
+        {res rppd rbn 537 11 vfref vss}
+        {res rppd rrb 1342.5 27 refbottom vss}
+    }
+    {
+        {mim cop oap vss}
+        {mim con oan vss}
+    }
+}
+
+# Paint one rectangle, in um
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Round to the 5 nm grid
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# Record a pin that a riser takes up or down to its net
+proc pin {net x y side row} {
+    lappend ::pins [list $net [grid $x] [grid $y] $side $row]
+    if {[lsearch -exact $::nets $net] < 0} {lappend ::nets $net}
+}
+
+# Place a MOS with one gate net per finger and one net per diffusion column
+proc place_mos {row x y kind name w l gates columns bulk} {
+    set fingers [llength $gates]
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $fingers guard 1 topc 1 botc 0
+    select cell $name
+    lassign [cellname property [instance list celldef] FIXED_BBOX] fx1 fy1 fx2 fy2
+    set cx [expr {$x - $fx1}]
+    set cy [expr {$y - $fy1}]
+    set step [expr {$l + 0.38}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column [expr {$cx + ($k - $fingers / 2.0) * $step}]
+        pin [lindex $columns $k] $column $cy down $row
+        if {$k < $fingers} {
+            pin [lindex $gates $k] [expr {$column + $step / 2.0}] $cy up $row
+        }
+    }
+
+    # Tie the guard ring at its lower left corner
+    set rx [expr {$cx + $fx1}]
+    set ry [expr {$cy + $fy1}]
+    rect metal1 [expr {$rx - 0.18}] [expr {$ry - 0.18}] [expr {$rx + 0.18}] [expr {$ry + 0.18}]
+    rect via1 [expr {$rx - 0.13}] [expr {$ry - 0.13}] [expr {$rx + 0.13}] [expr {$ry + 0.13}]
+    pin $bulk $rx $ry down $row
+    return [list [expr {$cx + $fx2}] [expr {$cy + $fy2}]]
+}
+
+# Place a resistor as straight segments in series, joined on Metal2 at alternate ends
+proc place_res {row x y kind name length segments first last} {
+    set piece [grid [expr {double($length) / $segments}]]
+    set spacing 1.5
+    set heads {}
+    for {set k 0} {$k < $segments} {incr k} {
+        set sx [expr {$x + 0.5 + $k * $spacing}]
+        box [format %.3fum $sx] [format %.3fum $y] [format %.3fum $sx] [format %.3fum $y]
+        magic::gencell sg13g2::$kind ${name}_$k w 0.5 l $piece guard 0 bar 0
+        select cell ${name}_$k
+        lassign [box values] bx1 by1 bx2 by2
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set cy [expr {($by1 + $by2) / 2.0}]
+        set head [expr {$piece / 2.0 + 0.24}]
+        lappend heads [list $cx [expr {$cy + $head}] [expr {$cy - $head}]]
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? 2 : 1}]
+        set left [lindex $heads $k]
+        set right [lindex $heads [expr {$k + 1}]]
+        set hy [lindex $left $side]
+        rect metal2 [expr {[lindex $left 0] - 0.18}] [expr {$hy - 0.15}] [expr {[lindex $right 0] + 0.18}] [expr {$hy + 0.15}]
+    }
+    set start [lindex $heads 0]
+    pin $first [lindex $start 0] [lindex $start 1] up $row
+    set end [lindex $heads end]
+    if {$segments % 2 == 0} {
+        pin $last [lindex $end 0] [lindex $end 1] up $row
+    } else {
+        pin $last [lindex $end 0] [lindex $end 2] down $row
+    }
+    return [list [expr {[lindex $end 0] + 0.5}] [expr {$by2}]]
+}
+
+# Step down from Metal5 to a Metal2 pin through staggered vias
+proc stair {x y} {
+    rect via4 [expr {$x - 0.15}] [expr {$y + 1.05}] [expr {$x + 0.15}] [expr {$y + 1.35}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y + 0.4}] [expr {$x + 0.2}] [expr {$y + 1.4}]
+    rect via3 [expr {$x - 0.15}] [expr {$y + 0.45}] [expr {$x + 0.15}] [expr {$y + 0.75}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.8}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Paint a 40.8 um MIM with its plates brought down to Metal2 below it
+proc place_mim {row x y name top bottom} {
+    set half 20.4
+    set cx [expr {$x + 21.0}]
+    set cy [expr {$y + 28.0}]
+    rect metal5 [expr {$cx - 21.0}] [expr {$cy - 21.0}] [expr {$cx + 21.0}] [expr {$cy + 21.0}]
+    rect mimcap [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    rect mimcc [expr {$cx - $half + 0.2}] [expr {$cy - $half + 0.2}] [expr {$cx + $half - 0.2}] [expr {$cy + $half - 0.2}]
+
+    # Bring the top plate out on TopMetal1 to a TopVia1 beside the plate
+    set tx [expr {$cx + 10.0}]
+    rect metal6 [expr {$tx - 1.0}] [expr {$cy - 24.6}] [expr {$tx + 1.0}] [expr {$cy - 18.0}]
+    rect via5 [expr {$tx - 0.45}] [expr {$cy - 24.3}] [expr {$tx + 0.45}] [expr {$cy - 23.4}]
+    rect metal5 [expr {$tx - 0.6}] [expr {$cy - 25.8}] [expr {$tx + 0.6}] [expr {$cy - 23.2}]
+    stair $tx [expr {$cy - 27.0}]
+    pin $top $tx [expr {$cy - 27.0}] down $row
+
+    # Bring the bottom plate down on a Metal5 tab
+    set bx [expr {$cx - 10.0}]
+    rect metal5 [expr {$bx - 0.6}] [expr {$cy - 25.8}] [expr {$bx + 0.6}] [expr {$cy - 21.0}]
+    stair $bx [expr {$cy - 27.0}]
+    pin $bottom $bx [expr {$cy - 27.0}] down $row
+    return [list [expr {$cx + 21.0}] [expr {$cy + 21.0}]]
+}
+
+# Count the nets of each channel before placing, so that rows can be stacked bottom up
+proc element_nets {element} {
+    set up {}
+    set down {}
+    switch [lindex $element 0] {
+        mos {
+            lassign $element kind type name w l gates columns bulk
+            set up $gates
+            set down [concat $columns [list $bulk]]
+        }
+        res {
+            lassign $element kind type name length segments first last
+            set up [list $first]
+            if {$segments % 2 == 0} {lappend up $last} else {lappend down $last}
+        }
+        mim {
+            lassign $element kind name top bottom
+            set down [list $top $bottom]
+        }
+    }
+    return [list $up $down]
+}
+
+set count [llength $rows]
+set left 0.0
+set first_column 0.0
+set channels {}
+
+# Leave room on the left for one Metal4 trunk per net
+set all_nets {}
+foreach row $rows {
+    foreach element $row {
+        foreach side [element_nets $element] {
+            foreach net $side {
+                if {[lsearch -exact $all_nets $net] < 0} {lappend all_nets $net}
+            }
+        }
+    }
+}
+set all_nets [lsort $all_nets]
+set x_start [expr {[llength $all_nets] * $pitch + 3.0}]
+
+# Stack rows from the bottom, each between its lower and upper channel
+set y 0.0
+for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+    set row [lindex $rows $index]
+    set up {}
+    set down {}
+    foreach element $row {
+        lassign [element_nets $element] element_up element_down
+        foreach net $element_up {if {[lsearch -exact $up $net] < 0} {lappend up $net}}
+        foreach net $element_down {if {[lsearch -exact $down $net] < 0} {lappend down $net}}
+    }
+    set up [lsort $up]
+    set down [lsort $down]
+
+    # Lower channel
+    set tracks {}
+    set k 0
+    foreach net $down {
+        dict set tracks $net [grid [expr {$y + $channel_margin + $k * $pitch}]]
+        incr k
+    }
+    dict set channels "$index down" $tracks
+    set y [expr {$y + 2 * $channel_margin + [llength $down] * $pitch}]
+
+    # Row
+    set x $x_start
+    set top $y
+    foreach element $row {
+        switch [lindex $element 0] {
+            mos {
+                lassign $element kind type name w l gates columns bulk
+                lassign [place_mos $index $x $y $type $name $w $l $gates $columns $bulk] right upper
+            }
+            res {
+                lassign $element kind type name length segments first last
+                lassign [place_res $index $x $y $type $name $length $segments $first $last] right upper
+            }
+            mim {
+                lassign $element kind name plate_top plate_bottom
+                lassign [place_mim $index $x $y $name $plate_top $plate_bottom] right upper
+            }
+        }
+        set x [expr {$right + $gap}]
+        if {$upper > $top} {set top $upper}
+    }
+    set y [expr {$top + 1.0}]
+
+    # Upper channel
+    set tracks {}
+    set k 0
+    foreach net $up {
+        dict set tracks $net [grid [expr {$y + $channel_margin + $k * $pitch}]]
+        incr k
+    }
+    dict set channels "$index up" $tracks
+    set y [expr {$y + 2 * $channel_margin + [llength $up] * $pitch + 1.0}]
+}
+
+# Risers from every pin to its track
+set reach {}
+foreach entry $pins {
+    lassign $entry net x y side row
+    set track [dict get $channels "$row $side"  $net]
+    if {$side eq "down"} {
+        rect metal2 [expr {$x - 0.1}] [expr {$track - 0.2}] [expr {$x + 0.1}] $y
+    } else {
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$track + 0.2}]
+    }
+    rect via2 [expr {$x - 0.13}] [expr {$track - 0.13}] [expr {$x + 0.13}] [expr {$track + 0.13}]
+    set key "$row $side $net"
+    if {![dict exists $reach $key] || [dict get $reach $key] < $x} {dict set reach $key $x}
+}
+
+# Tracks out to the trunks, and the trunks themselves
+set spans {}
+dict for {key far} $reach {
+    lassign $key row side net
+    set trunk [expr {1.0 + [lsearch -exact $all_nets $net] * $pitch}]
+    set track [dict get $channels "$row $side" $net]
+    rect metal3 [expr {$trunk - 0.13}] [expr {$track - 0.13}] [expr {$far + 0.2}] [expr {$track + 0.13}]
+    rect via3 [expr {$trunk - 0.13}] [expr {$track - 0.13}] [expr {$trunk + 0.13}] [expr {$track + 0.13}]
+    if {![dict exists $spans $net]} {
+        dict set spans $net [list $track $track]
+    } else {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $track)}] [expr {max($high, $track)}]]
+    }
+}
+dict for {net span} $spans {
+    set trunk [expr {1.0 + [lsearch -exact $all_nets $net] * $pitch}]
+    lassign $span low high
+    rect metal4 [expr {$trunk - 0.13}] [expr {$low - 0.2}] [expr {$trunk + 0.13}] [expr {$high + 0.2}]
+}
+
+# Label the ports on their trunks
+set order 1
+foreach net {vgp vgn oap oan vcmref ibias vdd vss} {
+    set trunk [expr {1.0 + [lsearch -exact $all_nets $net] * $pitch}]
+    lassign [dict get $spans $net] low high
+    box [format %.3fum [expr {$trunk - 0.13}]] [format %.3fum $high] [format %.3fum [expr {$trunk + 0.13}]] [format %.3fum [expr {$high + 0.2}]]
+    label $net c metal4
+    port make $order
+    incr order
+}
+
+# Write the layout
+select top cell
+puts "core: [llength $pins] pins, [llength $all_nets] nets, box [box values]"
+save core
+gds write core.gds
+quit -noprompt
