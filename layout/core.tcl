@@ -141,15 +141,21 @@ proc pin {net x y side row} {
 proc place_mos {row x y kind name w l gates columns bulk} {
     set fingers [llength $gates]
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $fingers guard 1 topc 1 botc 0
+    # Move a narrow device's dog-bone contacts away from its gate contact
+    set reach 0.19
+    if {$w < 0.3} {set reach 0.38}
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $fingers guard 1 topc 1 botc 0 set_y_to_guard 0.37 gate_to_diffcont $reach
     select cell $name
     lassign [cellname property [instance list celldef] FIXED_BBOX] fx1 fy1 fx2 fy2
     set cx [expr {$x - $fx1}]
     set cy [expr {$y - $fy1}]
-    set step [expr {$l + 0.38}]
+    set step [expr {$l + 2 * $reach}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set column [expr {$cx + ($k - $fingers / 2.0) * $step}]
         pin [lindex $columns $k] $column $cy down $row
+        if {$w < 0.3} {
+            rect metal1 [expr {$column - 0.15}] [expr {$cy - 0.3}] [expr {$column + 0.15}] [expr {$cy + 0.025}]
+        }
         if {$k < $fingers} {
             pin [lindex $gates $k] [expr {$column + $step / 2.0}] $cy up $row
         }
@@ -159,7 +165,9 @@ proc place_mos {row x y kind name w l gates columns bulk} {
     set rx [expr {$cx + $fx1}]
     set ry [expr {$cy + $fy1}]
     rect metal1 [expr {$rx - 0.18}] [expr {$ry - 0.18}] [expr {$rx + 0.18}] [expr {$ry + 0.18}]
+    rect metal1 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] [expr {$cy + $fy2}]
     rect via1 [expr {$rx - 0.13}] [expr {$ry - 0.13}] [expr {$rx + 0.13}] [expr {$ry + 0.13}]
+    rect metal2 [expr {$rx - 0.13}] [expr {$ry - 0.23}] [expr {$rx + 0.13}] [expr {$ry + 0.23}]
     pin $bulk $rx $ry down $row
     return [list [expr {$cx + $fx2}] [expr {$cy + $fy2}]]
 }
@@ -353,7 +361,7 @@ dict for {key far} $reach {
     lassign $key row side net
     set trunk [expr {1.0 + [lsearch -exact $all_nets $net] * $pitch}]
     set track [dict get $channels "$row $side" $net]
-    rect metal3 [expr {$trunk - 0.13}] [expr {$track - 0.13}] [expr {$far + 0.2}] [expr {$track + 0.13}]
+    rect metal3 [expr {$trunk - 0.25}] [expr {$track - 0.13}] [expr {$far + 0.2}] [expr {$track + 0.13}]
     rect via3 [expr {$trunk - 0.13}] [expr {$track - 0.13}] [expr {$trunk + 0.13}] [expr {$track + 0.13}]
     if {![dict exists $spans $net]} {
         dict set spans $net [list $track $track]
@@ -365,7 +373,7 @@ dict for {key far} $reach {
 dict for {net span} $spans {
     set trunk [expr {1.0 + [lsearch -exact $all_nets $net] * $pitch}]
     lassign $span low high
-    rect metal4 [expr {$trunk - 0.13}] [expr {$low - 0.2}] [expr {$trunk + 0.13}] [expr {$high + 0.2}]
+    rect metal4 [expr {$trunk - 0.13}] [expr {$low - 0.3}] [expr {$trunk + 0.13}] [expr {$high + 0.3}]
 }
 
 # Label the ports on their trunks
