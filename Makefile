@@ -28,7 +28,7 @@ layout: $(BUILD)/layout/core.gds
 
 $(BUILD)/layout/core.gds: layout/core.tcl layout/markers.py
 	@mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; rm -f core.gds; exit 1; }
 	@grep '^core:' $(BUILD)/layout/magic.log
 	$(PYTHON_EXE) layout/markers.py $@
 

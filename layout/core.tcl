@@ -120,6 +120,9 @@ set rows {
     }
 }
 
+# Rows that get a Metal1 ring to vss, and the pair row with its own shared well
+set styles {guarded guarded guarded pair guarded plain plain plain plain plain plain plain}
+
 # Paint one rectangle, in um
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -138,17 +141,27 @@ proc pin {net x y side row} {
 }
 
 # Place a MOS with one gate net per finger and one net per diffusion column
-proc place_mos {row x y kind name w l gates columns bulk} {
+proc place_mos {row x y kind name w l gates columns bulk {guard 1}} {
     set fingers [llength $gates]
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     # Move a narrow device's dog-bone contacts away from its gate contact
     set reach 0.19
     if {$w < 0.3} {set reach 0.38}
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $fingers guard 1 topc 1 botc 0 set_y_to_guard 0.37 gate_to_diffcont $reach
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $fingers guard $guard topc 1 botc 0 set_y_to_guard 0.37 gate_to_diffcont $reach
     select cell $name
-    lassign [cellname property [instance list celldef] FIXED_BBOX] fx1 fy1 fx2 fy2
-    set cx [expr {$x - $fx1}]
-    set cy [expr {$y - $fy1}]
+    set fixed [cellname property [instance list celldef] FIXED_BBOX]
+    if {[llength $fixed] == 4} {
+        lassign $fixed fx1 fy1 fx2 fy2
+        set cx [expr {$x - $fx1}]
+        set cy [expr {$y - $fy1}]
+    } else {
+        # A device with no guard ring has no fixed box, and wide ones are close enough to symmetric
+        lassign [box values] bx1 by1 bx2 by2
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set cy [expr {($by1 + $by2) / 2.0}]
+        set fx2 [expr {$bx2 - $cx}]
+        set fy2 [expr {$by2 - $cy}]
+    }
     set step [expr {$l + 2 * $reach}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set column [expr {$cx + ($k - $fingers / 2.0) * $step}]
@@ -162,14 +175,43 @@ proc place_mos {row x y kind name w l gates columns bulk} {
     }
 
     # Tie the guard ring at its lower left corner
-    set rx [expr {$cx + $fx1}]
-    set ry [expr {$cy + $fy1}]
-    rect metal1 [expr {$rx - 0.18}] [expr {$ry - 0.18}] [expr {$rx + 0.18}] [expr {$ry + 0.18}]
-    rect metal1 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] [expr {$cy + $fy2}]
-    rect via1 [expr {$rx - 0.13}] [expr {$ry - 0.13}] [expr {$rx + 0.13}] [expr {$ry + 0.13}]
-    rect metal2 [expr {$rx - 0.13}] [expr {$ry - 0.23}] [expr {$rx + 0.13}] [expr {$ry + 0.23}]
-    pin $bulk $rx $ry down $row
+    if {$guard} {
+        set rx [expr {$cx + $fx1}]
+        set ry [expr {$cy + $fy1}]
+        rect metal1 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] [expr {$cy + $fy2}]
+        tie $bulk $rx $ry $row
+    }
     return [list [expr {$cx + $fx2}] [expr {$cy + $fy2}]]
+}
+
+# Take a ring or tap up to Metal2 at one corner
+proc tie {net x y row} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}]
+    pin $net $x $y down $row
+}
+
+# Draw a tap ring on its centre line, with contacts clear of the corners
+proc ring {x1 y1 x2 y2 kind net row} {
+    if {$kind eq "n"} {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    } else {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    }
+    foreach {half layer} [list 0.15 $diffusion 0.1 metal1] {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+    rect $contact [expr {$x1 + 0.4}] [expr {$y1 - 0.08}] [expr {$x2 - 0.4}] [expr {$y1 + 0.08}]
+    rect $contact [expr {$x1 + 0.4}] [expr {$y2 - 0.08}] [expr {$x2 - 0.4}] [expr {$y2 + 0.08}]
+    rect $contact [expr {$x1 - 0.08}] [expr {$y1 + 0.4}] [expr {$x1 + 0.08}] [expr {$y2 - 0.4}]
+    rect $contact [expr {$x2 - 0.08}] [expr {$y1 + 0.4}] [expr {$x2 + 0.08}] [expr {$y2 - 0.4}]
+    tie $net $x1 $y1 $row
 }
 
 # Place a resistor as straight segments in series, joined on Metal2 at alternate ends
@@ -279,6 +321,7 @@ foreach row $rows {
         }
     }
 }
+if {[lsearch -exact $all_nets vss] < 0} {lappend all_nets vss}
 set all_nets [lsort $all_nets]
 set x_start [expr {[llength $all_nets] * $pitch + 3.0}]
 
@@ -293,6 +336,7 @@ for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
         foreach net $element_up {if {[lsearch -exact $up $net] < 0} {lappend up $net}}
         foreach net $element_down {if {[lsearch -exact $down $net] < 0} {lappend down $net}}
     }
+    if {[lindex $styles $index] ne "plain" && [lsearch -exact $down vss] < 0} {lappend down vss}
     set up [lsort $up]
     set down [lsort $down]
 
@@ -307,25 +351,48 @@ for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
     set y [expr {$y + 2 * $channel_margin + [llength $down] * $pitch}]
 
     # Row
-    set x $x_start
-    set top $y
+    set style [lindex $styles $index]
+    set inset [expr {$style eq "plain" ? 0.0 : 3.0}]
+    set x [expr {$x_start + $inset}]
+    set base [expr {$y + $inset}]
+    set top $base
     foreach element $row {
         switch [lindex $element 0] {
             mos {
                 lassign $element kind type name w l gates columns bulk
-                lassign [place_mos $index $x $y $type $name $w $l $gates $columns $bulk] right upper
+                set guard [expr {$style eq "pair" ? 0 : 1}]
+                lassign [place_mos $index $x $base $type $name $w $l $gates $columns $bulk $guard] right upper
             }
             res {
                 lassign $element kind type name length segments first last
-                lassign [place_res $index $x $y $type $name $length $segments $first $last] right upper
+                lassign [place_res $index $x $base $type $name $length $segments $first $last] right upper
             }
             mim {
                 lassign $element kind name plate_top plate_bottom
-                lassign [place_mim $index $x $y $name $plate_top $plate_bottom] right upper
+                lassign [place_mim $index $x $base $name $plate_top $plate_bottom] right upper
             }
         }
         set x [expr {$right + $gap}]
         if {$upper > $top} {set top $upper}
+    }
+    set right [expr {$x - $gap}]
+
+    # The pair shares one n-well, tied to its common source by an n ring
+    if {$style eq "pair"} {
+        set nx1 [expr {$x_start + 2.0}]
+        set ny1 [expr {$base - 1.0}]
+        set nx2 [expr {$right + 1.0}]
+        set ny2 [expr {$top + 1.0}]
+        rect nwell [expr {$nx1 - 0.6}] [expr {$ny1 - 0.6}] [expr {$nx2 + 0.6}] [expr {$ny2 + 0.6}]
+        ring $nx1 $ny1 $nx2 $ny2 n pairsrc $index
+    }
+
+    # Ring the row to vss
+    if {$style ne "plain"} {
+        set px2 [expr {$right + 2.3}]
+        set py2 [expr {$top + 2.3}]
+        ring [expr {$x_start + 0.7}] [expr {$base - 2.3}] $px2 $py2 p vss $index
+        set top [expr {$py2 + 0.15}]
     }
     set y [expr {$top + 1.0}]
 
