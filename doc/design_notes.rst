@@ -133,3 +133,33 @@ Phase-one operating point
 -------------------------
 
 The first cut held phase 1 by stopping the clock and passing node voltages as nodesets, and its operating point came out in reset. The noise and loop benches now hold every switch line with the kit's tie cells (benches/phase_one.spice and benches/reset_state.spice), print each line at the operating point and give no figure when a line is not at its level.
+
+Estimates in the drawn cells
+----------------------------
+
+The first LVS of the core refused its schematic, because the output wire loads (CWP, CWN) and the well junction estimates (DWV, DWP, DWC) in ota.sch and cmfb.sch are plain capacitors, which no layout can match. They are now out of both cells, since the extracted core carries its own wiring and well capacitance. The stability bench, which opens the loops by instantiating ota and cmfb apart on the schematic, and the core block testbench put the same estimates beside their instances.
+
+Resistor markers in Magic's GDS
+-------------------------------
+
+Magic writes the kit's rhigh and rppd with no EXTBlock (111/0) and rhigh with no nSD (7/0), so the first extraction of the core found no resistor at all. `layout/markers.py` adds both layers to every resistor cell of the GDS after Magic has written it. A first version grew them from the poly heads only and left the bodies bare, because a resistor body is on PolyRes (128/0) and not on GatPoly. The markers now cover body and heads, grown by 0.18 um.
+
+MIM capacitors above the generator's size
+-----------------------------------------
+
+Magic's cap_cmim generator stops at 30 um and silently drew 30 x 30 um where the schematic asks for 40.8 x 40.8 um. The core script paints COP and CON itself (Metal5 plate, MIM and its TopMetal1 contact) and brings each plate down to Metal2 through its own vias, which LVS accepts as cap_cmim of the schematic's size.
+
+Guard rings of the MOS generator
+--------------------------------
+
+With the gate contact on the top only, Magic's MOS generator puts the guard ring 0.25 um from the gate on the side without a contact. The kit's deck then reported pSD.i on every PMOS gate and pSD.j on every NMOS gate. The script asks for the ring 0.37 um from the device core (set_y_to_guard), which clears both rules. The contact is kept on one side so that the Metal2 risers of sources and drains can leave downwards without passing the gate pads.
+
+Degeneration devices of 0.15 um
+-------------------------------
+
+For MNDA and MNDB (0.15/210 um) the generator draws dog-bone contacts whose Metal1 lies 0.14 um from the gate contact's Metal1 (M1.b) and covers only 0.063 um2 (M1.d). The script moves these contacts out to 0.38 um from the gate (gate_to_diffcont) and widens their Metal1 away from the gate.
+
+Via end caps and short trunks
+-----------------------------
+
+The first clean LVS still had M2.c1 and V3.c1 errors, because the tie vias and the trunk vias sat at the very end of their wires, and M4.d on trunks with one track. Each tie now has a Metal2 pad that overhangs its via, each track runs 0.12 um past its trunk, and each trunk runs 0.3 um past its end vias.

@@ -89,6 +89,15 @@ make test
 
 The benches in `benches/` are plain ngspice decks that include `benches/fixture.sp`, which holds the supplies, the substrate resistor, the clock, reset and trim sources, the tester or electrode sources and the output loads. A deck changes the fixture's parameters with `alterparam` and `reset`, so a shift is always the difference of two runs of one deck.
 
+The core (cell core, the OTA with its common-mode feedback) is drawn by `layout/core.tcl` with the kit's Magic device generators. `make layout` writes `build/layout/core.gds`, and `signoff/core.toml` holds it to the kit's DRC deck, to LVS against `cells/core.sch` and to its own bench at every corner. The whole-amplifier configuration simulates the core as extracted from that layout. The picture in `doc/core_layout.png` is made from the GDS as follows.
+
+```
+make layout
+$PYTHON_EXE scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
+```
+
+![core layout](doc/core_layout.png)
+
 The trim routine can be called from a tester script with the gains read at codes 0 and 31:
 
 ```
