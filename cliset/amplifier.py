@@ -4,7 +4,7 @@ from cliset import measure, spice
 
 # Windows of whole periods before and after the input turns (see benches/function_offset.sp)
 GAIN_DECK = """
-.include {root}/cells/core.spice
+.include {root}/build/cells/core.spice
 .include {root}/cells/cliset.spice
 .include {root}/benches/fixture.sp
 
