@@ -15,9 +15,12 @@ L 4 100 -20 100 80 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=clk dir=in}
 L 4 -120 0 -100 0 {}
 T {clk} -95 -6 0 0 0.2 0.2 {}
-B 5 117.5 -2.5 122.5 2.5 {name=clkd dir=out}
+B 5 117.5 -2.5 122.5 2.5 {name=pass dir=out}
 L 4 100 0 120 0 {}
-T {clkd} 95 -6 0 1 0.2 0.2 {}
+T {pass} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=passb dir=out}
+L 4 100 60 120 60 {}
+T {passb} 95 54 0 1 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=ibias dir=in}
 L 4 -120 20 -100 20 {}
 T {ibias} -95 14 0 0 0.2 0.2 {}

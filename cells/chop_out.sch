@@ -13,8 +13,10 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=q1}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=q1b}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=q2}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=q2b}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=pass}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=passb}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
 l=0.13u
 w=0.5u
@@ -135,7 +137,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 840 290 0 1 {name=l33 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 840 290 0 1 {name=l33 sig_type=std_logic lab=lpp}
 C {lab_pin.sym} 840 350 0 1 {name=l34 sig_type=std_logic lab=outp}
 T {2.5 Mohm, pole near 1 kHz} 880 365 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 320 0 0 {name=R2
@@ -146,7 +148,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1260 290 0 1 {name=l35 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1260 290 0 1 {name=l35 sig_type=std_logic lab=lpn}
 C {lab_pin.sym} 1260 350 0 1 {name=l36 sig_type=std_logic lab=outn}
 T {2.5 Mohm, pole near 1 kHz} 1300 365 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 320 0 0 {name=C1
@@ -219,9 +221,67 @@ C {lab_pin.sym} 2100 670 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {bottom plate, 0.05 fF/um2} 2140 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=D1
 model=cparasitic
-C=11.6f
+C=17.4f
 spiceprefix=X
 format="C@name @pinlist @C"}
 C {lab_pin.sym} 0 990 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 930 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {switch PMOS well on vdd, junction at 1.2 V} 40 1005 0 0 0.2 0.2 {}
+T {six switch PMOS wells on vdd, junction at 1.2 V} 40 1005 0 0 0.2 0.2 {}
+T {Blanking switches} 0 1100 0 0 0.4 0.4 {}
+T {Gates rise slowly at the end of the blanking window, so Ron only needs to be small against 2.5 M.} 0 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MN5
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1250 0 1 {name=l101 sig_type=std_logic lab=ap}
+C {lab_pin.sym} -20 1280 0 0 {name=l102 sig_type=std_logic lab=pass}
+C {lab_pin.sym} 20 1310 0 1 {name=l103 sig_type=std_logic lab=lpp}
+C {lab_pin.sym} 20 1280 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {as the chopper switches} 40 1325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1280 0 0 {name=MP5
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1250 0 1 {name=l105 sig_type=std_logic lab=lpp}
+C {lab_pin.sym} 400 1280 0 0 {name=l106 sig_type=std_logic lab=passb}
+C {lab_pin.sym} 440 1310 0 1 {name=l107 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 440 1280 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {as the chopper switches} 460 1325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1280 0 0 {name=MN6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1250 0 1 {name=l109 sig_type=std_logic lab=an}
+C {lab_pin.sym} 820 1280 0 0 {name=l110 sig_type=std_logic lab=pass}
+C {lab_pin.sym} 860 1310 0 1 {name=l111 sig_type=std_logic lab=lpn}
+C {lab_pin.sym} 860 1280 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {as the chopper switches} 880 1325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1280 0 0 {name=MP6
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 1250 0 1 {name=l113 sig_type=std_logic lab=lpn}
+C {lab_pin.sym} 1240 1280 0 0 {name=l114 sig_type=std_logic lab=passb}
+C {lab_pin.sym} 1280 1310 0 1 {name=l115 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1280 1280 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {as the chopper switches} 1300 1325 0 0 0.2 0.2 {}

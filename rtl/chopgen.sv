@@ -2,7 +2,6 @@
 
 module chopgen (
     input  logic       clk,
-    input  logic       clkd,
     input  logic       rst_n,
     input  logic [4:0] trim,
     output logic       p1,
@@ -29,7 +28,6 @@ module chopgen (
     logic       p2_n;
     logic [GapCells:0] p1b_late;
     logic [GapCells:0] p2b_late;
-    logic       blank_n;
 
     // Square up the clock
     // Both phase gates and the run flop see the same threshold crossing,
@@ -77,12 +75,14 @@ module chopgen (
         (* keep *) sg13g2_dlygate4sd2_1 u_p2_dly (.X(p2b_late[i + 1]), .A(p2b_late[i]));
     end
 
-    // Blank the output chopper while clk and clkd differ
-    assign blank_n = ~(clk_buf ^ clkd);
-    assign q1  = p1 & blank_n;
-    assign q1b = ~q1;
-    assign q2  = p2 & blank_n;
-    assign q2b = ~q2;
+    // Drive the output chopper phases alongside the input chopper
+    // q1 and q2 switch only at clk edges, so they share the p lines' gap. The
+    // blanking window is applied by switches in chop_out, because a gate here
+    // switching at the timer's crossing made the solver stop.
+    (* keep *) sg13g2_inv_1 u_q1_drv  (.Y(q1),  .A(p1_n));
+    (* keep *) sg13g2_inv_1 u_q1b_drv (.Y(q1b), .A(q1));
+    (* keep *) sg13g2_inv_1 u_q2_drv  (.Y(q2),  .A(p2_n));
+    (* keep *) sg13g2_inv_1 u_q2b_drv (.Y(q2b), .A(q2));
 
     // Buffer the trim code
     for (genvar i = 0; i < 5; i++) begin : trim_drv
