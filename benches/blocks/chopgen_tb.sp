@@ -16,8 +16,6 @@ Vdd vdd 0 {vsup}
 Vss vss 0 0
 Vclk clk_src 0 PULSE(0 {vsup} 50u 20n 20n {50u-20n} 100u)
 Rclk clk_src clk 1k
-Vclkd clkd_src 0 PULSE(0 {vsup} 60u 20n 20n {50u-20n} 100u)
-Rclkd clkd_src clkd 1k
 Vrst rst_src 0 PWL(0 0 75u 0 {75u+20n} {vsup})
 Rrst rst_src rst_n 1k
 
@@ -28,7 +26,7 @@ Rtrim2 trim2 vdd 1k
 Rtrim1 trim1 vdd 1k
 Rtrim0 trim0 vss 1k
 
-Xdut clk clkd rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
+Xdut clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen
 
 * switch gate loads
@@ -55,7 +53,7 @@ Ctrb0 trb0 vss 20f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(clkd) v(rst_n) v(p1) v(p1b) v(p2) v(p2b) v(q1) v(q1b) v(q2) v(q2b) v(rs) v(rsb)
+save v(vdd) v(clk) v(rst_n) v(p1) v(p1b) v(p2) v(p2b) v(q1) v(q1b) v(q2) v(q2b) v(rs) v(rsb)
 + v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(trb4) v(trb3) v(trb2) v(trb1) v(trb0) i(Vdd)
 echo "chopgen_tb: transient to 850 us"
 tran 50n 850u
@@ -198,38 +196,52 @@ if gap_min_ns < 1 or gap_max_ns > 3 or gap_off_min_ns < 0 or gap_pmos_min_ns < 0
   echo "chopgen_tb: FAIL non-overlap gap out of 1 to 3 ns"
 end
 
-* Output chopper blanking
-echo "chopgen_tb: checking blanking"
-let t_q1_rise = -1
-let t_q1_fall = -1
-let t_q2_rise = -1
-let t_clk_rise = -1
-meas tran t_clk_rise when v(clk)=$&half rise=1 td=$&t_start
-meas tran t_q1_rise when v(q1)=$&half rise=1
-meas tran t_q1_fall when v(q1)=$&half fall=1
-meas tran t_q2_rise when v(q2)=$&half rise=1
-if t_clk_rise < 0 or t_q1_rise < 0 or t_q1_fall < 0 or t_q2_rise < 0
-  let missing = missing + 1
+* Output chopper phases
+* The q lines switch with the p lines at clk edges, and blanking is left
+* to the switches in chop_out, so q1 and q2 must show the same gap.
+echo "chopgen_tb: checking the output chopper phases"
+let q_gap_min = 1
+let q_gap_max = 0
+let q_skew_max = 0
+let edge = 1
+while edge <= 2
+  let window_a = t_start + (edge - 1) * 100u + 25u
+  let window_b = window_a + 50u
+  let gap_a = 1
+  let gap_b = 1
+  meas tran gap_a trig v(q1) val=$&half fall=1 td=$&window_a targ v(q2) val=$&half rise=1 td=$&window_a
+  meas tran gap_b trig v(q2) val=$&half fall=1 td=$&window_b targ v(q1) val=$&half rise=1 td=$&window_b
+  foreach gap $&gap_a $&gap_b
+    if $gap > 1m
+      let missing = missing + 1
+    end
+    if $gap < q_gap_min
+      let q_gap_min = $gap
+    end
+    if $gap > q_gap_max
+      let q_gap_max = $gap
+    end
+  end
+  let skew_a = 1
+  let skew_b = 1
+  meas tran skew_a trig v(p1) val=$&half fall=1 td=$&window_a targ v(q1) val=$&half fall=1 td=$&window_a
+  meas tran skew_b trig v(p2) val=$&half fall=1 td=$&window_b targ v(q2) val=$&half fall=1 td=$&window_b
+  foreach skew $&skew_a $&skew_b
+    if $skew > 1m
+      let missing = missing + 1
+    end
+    if abs($skew) > q_skew_max
+      let q_skew_max = abs($skew)
+    end
+  end
+  let edge = edge + 1
 end
-let window_end = t_start + 9.9u
-meas tran q1_blank_max max v(q1) from=$&t_start to=$&window_end
-let window_end = t_clk_rise + 9.9u
-meas tran q2_blank_max max v(q2) from=$&t_clk_rise to=$&window_end
-let q1_delay_us = (t_q1_rise - t_start) * 1e6
-let q2_delay_us = (t_q2_rise - t_clk_rise) * 1e6
-let q1_lead = 1
-meas tran q1_lead trig v(q1) val=$&half fall=1 targ v(p2) val=$&half rise=1
-if q1_lead > 1m
-  let missing = missing + 1
-end
-let q1_lead_ns = q1_lead * 1e9
-if q1_blank_max > low or q2_blank_max > low or q1_delay_us < 9.9 or q2_delay_us < 9.9
+let q_gap_min_ns = q_gap_min * 1e9
+let q_gap_max_ns = q_gap_max * 1e9
+let q_skew_max_ns = q_skew_max * 1e9
+if q_gap_min_ns < 1 or q_gap_max_ns > 3 or q_skew_max_ns > 0.5
   let failures = failures + 1
-  echo "chopgen_tb: FAIL q1 or q2 high inside the blanking window"
-end
-if q1_lead_ns < 0
-  let failures = failures + 1
-  echo "chopgen_tb: FAIL q1 still high when p2 rises"
+  echo "chopgen_tb: FAIL q1 and q2 do not follow p1 and p2 with the gap"
 end
 meas tran q1b_on_q1 find v(q1b) at=640u
 meas tran q2b_on_q2 find v(q2b) at=690u
@@ -271,11 +283,9 @@ echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "gap_off_min_ns = $&gap_off_min_ns"
 echo "gap_pmos_min_ns = $&gap_pmos_min_ns"
-echo "q1_delay_us = $&q1_delay_us"
-echo "q2_delay_us = $&q2_delay_us"
-echo "q1_lead_ns = $&q1_lead_ns"
-echo "q1_blank_max_v = $&q1_blank_max"
-echo "q2_blank_max_v = $&q2_blank_max"
+echo "q_gap_min_ns = $&q_gap_min_ns"
+echo "q_gap_max_ns = $&q_gap_max_ns"
+echo "q_skew_max_ns = $&q_skew_max_ns"
 echo "trim_high_min_v = $&trim_high_min"
 echo "trim_low_max_v = $&trim_low_max"
 echo "idd_na = $&idd_na"
