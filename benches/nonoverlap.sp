@@ -1,8 +1,20 @@
 * Cliset non-overlap gap of the chopper phases
 .include $ROOT/benches/fixture.sp
 
+* logic with the output chopper and its timer as the q lines' load
 xlogic clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen
+xblank clk pass passb ibias vdd vss blank
+xchopout oap oan outp outn q1 q1b q2 q2b pass passb vdd vss chop_out
+
+* bias diode as in the OTA, fed by the fixture's 1 uA
+xmbias ibias ibias vss vss sg13_lv_nmos w=4.8u l=8u ng=2 m=1 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+
+* OTA outputs 0.1 V apart around the output common mode
+vop oap_source vss dc 0.5
+rop oap_source oap 10k
+von oan_source vss dc 0.4
+ron oan_source oan 10k
 
 * wire loads as in the top level
 cwp1 p1 vss 20f
@@ -13,6 +25,8 @@ cwq1 q1 vss 20f
 cwq1b q1b vss 20f
 cwq2 q2 vss 20f
 cwq2b q2b vss 20f
+cwpass pass vss 20f
+cwpassb passb vss 20f
 cwrs rs vss 30f
 cwrsb rsb vss 30f
 
