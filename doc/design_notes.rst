@@ -21,40 +21,54 @@ signoff resolves the kit's device subcircuits by name and does not know cparasit
 Blanking timer
 --------------
 
-With the first cut's current-starved Schmitt trigger, ngspice stopped at the timer's threshold crossings. The timer now has no regenerative stage. C1 (about 1.07 pF) is charged and discharged from rail to rail by unit mirrors of one finger width (2 um PMOS and 1 um NMOS at L 4 and 8 um), fed by a 2.4/125 um NMOS on ibias and a sink diode of its own, so no switching node touches the OTA's bias gate. A ramp inverter of 4 um channels, with the PMOS four times wider, trips near half the supply, so both edges lag by about C1 times half the supply over the current. The first sizes with narrow mirror devices gave 4.1 to 10.9 us over five corners because the narrow-width threshold shift differs between corners. The block testbench (benches/blocks/blank_tb.sp) now gives these figures.
+The output chopper is blanked by a transmission gate in each output of chop_out, placed between the chopper and rhigh. The blank cell drives the gates of these switches on two lines, pass (NMOS) and passb (PMOS). At each clk edge both lines are driven to the off level within 5 ns of the clock's half-supply crossing, through transistors gated by clk and by the timer's own clk inverter, so the switches open inside the time points that the bench fixture places at clk edges. When the timer's ramp has crossed, the lines return through unit current sources and slew at about 1 V/us. The q lines of chopgen follow p1 and p2 and switch only at clk edges.
+
+The ramp is unchanged from the first rebuild. C1 is charged and discharged from rail to rail by unit mirrors of one finger width (2 um PMOS and 1 um NMOS at L 4 and 8 um), fed by a 2.4/125 um NMOS on ibias and a sink diode of its own, so no switching node touches the OTA's bias gate. The ramp inverter (4 um channels, PMOS four times wider) trips near half the supply, so both edges lag by about C1 times half the supply over the current. Its output, sharp, carries C2 (54 fF), which holds it under 2 V/us. A second stage made of the ramp inverter's long devices between a unit source and a unit sink gives settled, the complement of sharp, slewing under 2 V/us into C3. Each gate line is a static complex gate of clk, its inverse, sharp and settled, with C4 or C5 on the output. The strong side of each gate conducts only through a clk-gated transistor, and the other side is starved by a unit source or sink, so no path switches fast at the ramp's crossing. After a rising edge pass returns on sharp and passb on settled, and after a falling edge the other way round, so the window ends on settled at both edges.
+
+No stage after the ramp is a minimum inverter or a kit gate, and no stage driven by the ramp is regenerative. C1 is 25 x 25 um, down from 26.7 um, because the two slow stages add 1.0 to 2.4 us to the window. The sizes were set in the block testbench, where a symmetric starved stage with short logic devices left settled between the rails until sharp was within a threshold of the rail, and the window after a rising edge at ff_hot reached 16.5 us. The ramp inverter's long devices fixed it.
+
+The window is taken from the clock's half-supply crossing to the later of pass rising and passb falling through half supply. The blank_delay row holds it to 8 to 15 us after both edges at every corner, and the same bench prints the fastest slew of pass, passb, sharp and settled away from the clk edges (slew_v_per_us). The block testbench (benches/blocks/blank_tb.sp) gives these figures with the switches' gates and 20 fF of wire on each line.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Rising edge (us)
-     - Falling edge (us)
+     - After rising edge (us)
+     - After falling edge (us)
+     - Fastest slew (V/us)
      - Current (uA)
    * - tt, 1.2 V, 27 C
-     - 10.2
-     - 10.0
-     - 0.18
+     - BT_TT_R
+     - BT_TT_F
+     - BT_TT_S
+     - BT_TT_I
    * - ss, 1.08 V, 0 C, wcs
-     - 8.3
-     - 8.7
-     - 0.17
+     - BT_SS_R
+     - BT_SS_F
+     - BT_SS_S
+     - BT_SS_I
    * - ff, 1.32 V, 70 C, bcs
-     - 12.2
-     - 10.8
-     - 0.27
+     - BT_FF_R
+     - BT_FF_F
+     - BT_FF_S
+     - BT_FF_I
    * - ss, 1.32 V, 0 C, wcs
-     - 10.1
-     - 9.6
-     - 0.20
+     - BT_SH_R
+     - BT_SH_F
+     - BT_SH_S
+     - BT_SH_I
    * - ff, 1.08 V, 70 C, bcs
-     - 9.9
-     - 9.9
-     - 0.18
+     - BT_FL_R
+     - BT_FL_F
+     - BT_FL_S
+     - BT_FL_I
+
+The capacitor network (capnet) also takes q1 and q2. Its sampling switches now track the OTA output from the clk edge instead of from the end of the window, and the value they hold at each falling q edge is the settled one, as before. Its q-driven timers (qt1 and qt2, 3.1 nA into 1 pF) now drain for the whole half period, about 0.155 V per window instead of 0.12 V.
 
 Delay cells in the non-overlap loop
 -----------------------------------
 
-The chopper logic alone, with ideal clocks, stopped with 'timestep too small' at clock edges while its non-overlap loops used sg13g2_dlygate4sd3_1 (L = 500 nm inside). With sg13g2_dlygate4sd2_1 or sd1 the same logic ran 3 ms cleanly. The loops now use six sd2 cells on each side. The gap has not been measured again with them.
+The chopper logic alone, with ideal clocks, stopped with 'timestep too small' at clock edges while its non-overlap loops used sg13g2_dlygate4sd3_1 (L = 500 nm inside). With sg13g2_dlygate4sd2_1 or sd1 the same logic ran 3 ms cleanly. The loops now use six sd2 cells on each side. With the output chopper and its timer as the q lines' load, the nonoverlap bench gives a gap of 1.46 to 1.48 ns at tt, 2.19 to 2.23 ns at ss_cold and 1.11 ns at ff_hot between p1 and p2, and the same within 2 ps between q1 and q2. ff_hot is 0.11 ns above the 1 ns floor, so any change in the loop's load must be checked there.
 
 Solver settings for the whole amplifier
 ---------------------------------------
@@ -68,9 +82,9 @@ Every bench uses ngspice's default trapezoidal method, with a 1 us step limit, a
 
 A run of the logic alone under a debugger, with a breakpoint in the kit's compiled PSP model, showed the mechanism. At a clock edge ngspice's trial step grows from 2 to 4 to 8 ns, or after a lost breakpoint jumps to a tenth of the step limit, and one step then spans the whole switching cascade from clk through clk_n and clk_buf into the flops' internal clock nodes and stack nodes. The kit's PSP model has no voltage limiting, so Newton's method moves these few-femtofarad nodes by volts, then kilovolts, and after about 23 iterations the solution is NaN. Every retry starts from that NaN, so no smaller step or solver option recovers, which is why they all stopped at the same time. Node vdd is named only because it is the first node that the convergence test reads. Switching off the model's junction, gate-current, GIDL and impact-ionisation terms one at a time (in copies of the model cards, for the diagnosis only) changed nothing. A clock written as a piecewise-linear source with a vertex every 1 to 4 ns along each edge let some of these runs through and not others, and the blanking timer's crossing, which has no breakpoint, failed the same way. It was not kept.
 
-ngspice's OSDI interface evaluates the model at the last Newton iterate, with no predictor, so a step that fails from NaN cannot recover at any smaller size. No change to the circuit or to an estimate removes the hazard, because every kit gate switches within a few picoseconds once its input crosses. What can be controlled is the step at the moments when a cascade switches, and these moments are known: the receiver and the flops switch 6 to 26 ns into each clk edge, and clkd crosses 8.3 to 12.2 us after each edge over the corners. The shared bench fixture therefore carries pulse sources on nodes that nothing else touches, whose corners are ngspice breakpoints. Ten of them hold the step under 0.5 ns from 6 to 26 ns into each edge, and thirteen hold it under 0.1 us from 7.8 to 13 us after each edge. The clock itself keeps its 20 ns edges.
+ngspice's OSDI interface evaluates the model at the last Newton iterate, with no predictor, so a step that fails from NaN cannot recover at any smaller size. No change to the circuit or to an estimate removes the hazard, because every kit gate switches within a few picoseconds once its input crosses. What can be controlled is the step at the moments when a cascade switches, and the circuit is made so that these moments are known: the receiver and the flops switch 6 to 26 ns into each clk edge and into the release of rst_n, and nothing switches fast at any other time. The shared bench fixture therefore carries pulse sources on nodes that nothing else touches, whose corners are ngspice breakpoints. Ten of them hold the step under 0.5 ns from 6 to 26 ns into each clk edge, ten more do the same at the release of rst_n, and twenty-one hold it under 0.1 us from 6.8 to 15.2 us after each edge, where the blanking timer's slow stages move at every corner. The clock itself keeps its 20 ns edges.
 
-The marker spacing was chosen from scratch runs of the whole amplifier (not kept) with 1 ms to 5 ms of chopping at tt, ss_cold, ff_hot and ss at 0 C and 1.2 V.
+The marker spacing was chosen from scratch runs of the whole amplifier (not kept) with 1 ms to 5 ms of chopping at tt, ss_cold, ff_hot and ss at 0 C and 1.2 V. These runs had the first timer, whose output clkd gated chopgen's q lines.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +113,9 @@ The marker spacing was chosen from scratch runs of the whole amplifier (not kept
 
 The ss run at 1.2 V that stopped 12 ns into an edge with 1 ns spacing went through with 0.5 ns and 0.25 ns spacing. With the 1 ns points, gear integration stopped earlier at every corner, and newtrunc and itl4 from 3 to 50 stopped at the same times. The markers are a property of the benches, not of the circuit, and a run that stops still fails its row.
 
-With these time points the runs that stopped at clock edges go through, but a run of `signoff run` on commit 5ebe5ca still stopped at three clkd crossings: 8.72 us after a clk edge at ss_cold (function at 1.1 ms, start-up at 2.2 and 2.7 ms) and 10.2 us after an edge at tt (function at 2.16 ms, start-up at 1.31 ms). At the ss_cold stop, the last accepted steps were 6 to 26 ns long while the timer's first output inverter was switching, so even 0.1 us spacing leaves steps far longer than the inverters' and the gates' transitions. The step cannot be held finer over the whole window where clkd may cross without multiplying the cost, so the mend has to be in the circuit: the timer's output and the blanking gates after it must switch so that no step spans a fast cascade. That is open.
+With the first time points the runs that stopped at clock edges went through, but a run of `signoff run` on commit 5ebe5ca still stopped at three clkd crossings: 8.72 us after a clk edge at ss_cold (function at 1.1 ms, start-up at 2.2 and 2.7 ms) and 10.2 us after an edge at tt (function at 2.16 ms, start-up at 1.31 ms). At the ss_cold stop, the last accepted steps were 6 to 26 ns long while the timer's first output inverter was switching, so even 0.1 us spacing left steps far longer than the inverters' and the gates' transitions. The timer's minimum inverters and chopgen's blanking gates are gone (see the entry on the blanking timer), and every node that moves at the ramp's crossing slews under 2 V/us, so a 26 ns step moves it by about 0.05 V.
+
+Two stops were met while this was checked. With the window's time points taken out, runs at tt stopped 8.64 and 8.97 us after a clk edge, where the ramp inverter starts to move, and the step there was bounded only by the 1 us limit. The window's time points therefore stay, widened to 6.8 to 15.2 us to cover the slow stages at every corner. The -25 mV run of function_offset at tt also stopped 6 ns into the release of rst_n at 75 us, where the flops' reset nodes switch with no time point near, so the fixture now places ten points there as well.
 
 The supply ramp of the start-up bench has the same hazard, because the logic switches at unknown times while vdd rises. Without time points it stopped within 2 us at tt and ff_hot. The start-up deck therefore holds the step under 1 ns for its first 12 us, which let 80 us runs at tt, ss_cold and ff_hot through.
 
@@ -133,3 +149,13 @@ Phase-one operating point
 -------------------------
 
 The first cut held phase 1 by stopping the clock and passing node voltages as nodesets, and its operating point came out in reset. The noise and loop benches now hold every switch line with the kit's tie cells (benches/phase_one.spice and benches/reset_state.spice), print each line at the operating point and give no figure when a line is not at its level.
+
+Operating point at ss_cold
+--------------------------
+
+At ss_cold the DC operating point of the whole amplifier in reset does not converge, and the transient operating point that ngspice tries next also fails, so function_offset (and every deck that starts from an operating point) gives no figure there. gmin stepping and source stepping fail, and the last values are NaN. The same deck with the first timer, the old chopgen and the old chop_out fails the same way, so the cause is not in the blanking path. The ss_cold runs of the CI run of commit d004f27 did start, and the only circuit change since then is commit 03fc5c5 (regulated pseudo-resistors, the 5 x 12/1.6 um input pair and ibias into the signal path), so the cause is most likely there. At tt gmin and source stepping also fail, but the transient operating point converges. The cause is open. The start-up bench uses no operating point and is not affected.
+
+Conditional expressions in control blocks
+-----------------------------------------
+
+The first blank_delay deck took the later of two crossings with ``a > b ? a : b`` in a ``let``, and ngspice returned the first operand whatever the comparison gave, so the window printed was that of pass alone. The decks now take the larger value as ``(a + b + abs(a - b)) / 2``.

@@ -8,11 +8,11 @@ Cliset is a hard macro on IHP SG13G2 for the electrode front end of a wearable E
  inn ──┘  (chop_in)            └─ vgn ─┴─ OTA ──┴─ oap/oan ─ output chopper ─ rhigh ─┴─ outp/outn
                                  (capnet)  │ (ota) │             (chop_out)   + cap_cmim
                                            └─ CMFB and common-mode reference (cmfb)
- clk ─ blanking timer (blank) ─ clkd ─┐
- clk, rst_n, trim[4:0] ───────────────┴─ chopgen (logic) ─ p1 p2 q1 q2 rs tr (and complements)
+ clk ─ blanking timer (blank) ─ pass, passb ─ blanking switches in chop_out
+ clk, rst_n, trim[4:0] ─ chopgen (logic) ─ p1 p2 q1 q2 rs tr (and complements)
 ```
 
-The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors couple it into the OTA's virtual grounds, and 1 pF of feedback capacitance with its trim sets the gain. The output chopper, blanked for about 10 us after each clock edge, brings the signal back to baseband into a 1 kHz rhigh and MIM low-pass.
+The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors couple it into the OTA's virtual grounds, and 1 pF of feedback capacitance with its trim sets the gain. The output chopper brings the signal back to baseband into a 1 kHz rhigh and MIM low-pass. A switch in each output between the two stays open for 9 to 14 us after each clock edge, so the low-pass sees only settled output.
 
 ## Results
 
