@@ -33,8 +33,9 @@ LEVELS = {"vcm": "output_cm", "vref": "vcmref", "igate": "gate_leak_current"}
 FIGURE = re.compile(r"^([A-Za-z_][\w.+-]*) = (\S+)$", re.M)
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|\bfailed\b", re.I | re.M)
 
-# A failed gmin step is followed by source stepping, so it stops nothing
-STEPPING = re.compile(r"^warning: (dynamic|true) gmin stepping failed\s*$", re.I | re.M)
+# Drop warnings that stop nothing: a failed gmin step is followed by source stepping, and deriv
+# reports a local fit that it could not make over unevenly spaced steps and goes on
+STEPPING = re.compile(r"^(warning: (dynamic|true) gmin stepping failed|ft_polyfit @ \d+ failed)\s*$", re.I | re.M)
 
 
 def corner_lines(case):

@@ -38,6 +38,16 @@ def test_failed_gmin_step_alone_passes():
     assert block_benches.read_log(text)[1] is None
 
 
+def test_failed_derivative_fit_alone_passes():
+    text = CLEAN + "ft_polyfit @ 32083 failed\n"
+    assert block_benches.read_log(text)[1] is None
+
+
+def test_failed_derivative_fit_keeps_a_stop():
+    text = CLEAN + "ft_polyfit @ 32083 failed\nsimulation(s) aborted\n"
+    assert block_benches.read_log(text)[1].startswith("stopped")
+
+
 def test_failed_source_step_fails():
     text = "Warning: source stepping failed\n" + CLEAN
     assert block_benches.read_log(text)[1].startswith("stopped")
