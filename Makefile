@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := chop_in capnet ota cmfb core chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists logic layout test pytest signoff demo blocks crossings clean
+.PHONY: all netlists logic layout test pytest signoff demo blocks crossings well-tie clean
 
 all: netlists logic layout
 
@@ -57,6 +57,10 @@ demo: all
 # Run every block testbench at tt with plain ngspice
 blocks: all
 	$(PYTHON) scripts/block_benches.py $(BUILD)/blocks tt
+
+# Compare the input pair's n-well ties under substrate bounce, on the schematic
+well-tie: all
+	$(PYTHON) scripts/well_tie.py $(BUILD)/well_tie
 
 # Run every block testbench at the crossings of the ranges
 # ss and ff at the other end's supply, and each with the other end's resistors and capacitors

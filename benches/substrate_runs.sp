@@ -4,8 +4,6 @@
 vbounce bounce 0 pulse({-bounce/2} {bounce/2} {bounce_delay} 20n 20n 480n 1u)
 rbounce bounce vss 50
 
-xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
-
 .control
 * Read a quiet run behind +20 mV electrodes
 * Chopping starts at 0.6 ms. The shift is a difference of runs that settle alike, so

@@ -18,7 +18,7 @@ module chopgen (
     output logic [4:0] trb
 );
 
-    localparam int GapCells = 6;
+    localparam int GapCells = 7;
 
     logic       clk_n;
     logic       clk_buf;
