@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := chop_in capnet ota cmfb core chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists logic layout test pytest signoff demo blocks crossings well-tie clean
+.PHONY: all netlists logic layout test pytest signoff demo blocks crossings well-tie gain-trim clean
 
 all: netlists logic layout
 
@@ -51,12 +51,20 @@ signoff: all
 
 # Run the whole amplifier at typical and plot its output
 demo: all
-	signoff sim signoff/cliset.toml function --corner tt
-	$(PYTHON) scripts/plot_function.py build/signoff/cliset.sim.function/spec/function/tt doc/function_tt.png
+	signoff sim signoff/cliset.toml function --corner tt --out $(BUILD)/demo
+	$(PYTHON) scripts/plot_function.py $(BUILD)/demo/spec/function/tt doc/function_tt.png
 
 # Run every block testbench at tt with plain ngspice
 blocks: all
 	$(PYTHON) scripts/block_benches.py $(BUILD)/blocks tt
+
+# Run the trimmed gain at its twelve points, three corners one after another
+gain-trim: all
+	@mkdir -p $(BUILD)/gain_trim
+	cat signoff/cliset.toml signoff/gain_trim.bench > $(BUILD)/gain_trim/cliset.toml
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(BUILD)/gain_trim/cliset.toml gain_trim --corner $$corner --out $(BUILD)/gain_trim/$$corner || exit 1; \
+	done
 
 # Compare the input pair's n-well ties under substrate bounce, on the schematic
 well-tie: all

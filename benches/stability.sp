@@ -4,8 +4,11 @@
 .include $ROOT/benches/fixture.sp
 
 * amplifier held in phase 1, both loops opened at gates
+* The blanking lines are tied as well, because with the timer in place the
+* operating point at tt did not converge (design notes, loop bench operating point).
 xhold p1 p1b p2 p2b q1 q1b q2 q2b rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss phase_one
-xblank clk pass passb ibias vdd vss blank
+xpass pass vdd vss sg13g2_tiehi
+xpassb passb vdd vss sg13g2_tielo
 xpath inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass passb vgp vgn oap oan vcmref vdd vss ibias signal_path
 xota gatep gaten oap oan pairsrc pairsrc vcmp vcmn vbp ibias vdd vss ota

@@ -27,7 +27,7 @@ The ramp is unchanged from the first rebuild. C1 is charged and discharged from 
 
 No stage after the ramp is a minimum inverter or a kit gate, and no stage driven by the ramp is regenerative. C1 is 25 x 25 um, down from 26.7 um, because the two slow stages add 1.0 to 2.4 us to the window. The sizes were set in the block testbench, where a symmetric starved stage with short logic devices left settled between the rails until sharp was within a threshold of the rail, and the window after a rising edge at ff_hot reached 16.5 us. The ramp inverter's long devices fixed it.
 
-The window is taken from the clock's half-supply crossing to the later of pass rising and passb falling through half supply. The blank_delay row holds it to 8 to 15 us after both edges at every corner, and the same bench prints the fastest slew of pass, passb, sharp and settled away from the clk edges (slew_v_per_us). The block testbench (benches/blocks/blank_tb.sp) gives these figures with the switches' gates and 20 fF of wire on each line.
+The window is taken from the clock's half-supply crossing to the later of pass rising and passb falling through half supply. The blank_delay row holds it to 8 to 15 us after both edges at every corner, and the same bench prints the fastest slew of pass, passb, sharp and settled away from the clk edges (slew_v_per_us). The block testbench (benches/blocks/blank_tb.sp) gives these figures with the switches' gates and 20 fF of wire on each line (scripts/block_benches.py at each case on commit 95d7339). The window meets 8 to 15 us at tt, ss_cold and ff_hot, and misses at two crossings of the resistor and capacitor corners against the transistors: 7.6 us with bcs capacitors on ss transistors at 1.08 V, and 16.5 us with wcs capacitors on ff transistors at 1.32 V. The delay follows C1 times half the supply over the mirrored current, so these are its two ends. Those two cases are listed as open (crossings_blanking).
 
 .. list-table::
    :header-rows: 1
@@ -38,30 +38,40 @@ The window is taken from the clock's half-supply crossing to the later of pass r
      - Fastest slew (V/us)
      - Current (uA)
    * - tt, 1.2 V, 27 C
-     - BT_TT_R
-     - BT_TT_F
-     - BT_TT_S
-     - BT_TT_I
+     - 11.03
+     - 10.56
+     - 1.99
+     - 0.170
    * - ss, 1.08 V, 0 C, wcs
-     - BT_SS_R
-     - BT_SS_F
-     - BT_SS_S
-     - BT_SS_I
+     - 9.08
+     - 9.25
+     - 1.88
+     - 0.172
    * - ff, 1.32 V, 70 C, bcs
-     - BT_FF_R
-     - BT_FF_F
-     - BT_FF_S
-     - BT_FF_I
+     - 13.86
+     - 11.62
+     - 1.51
+     - 0.220
    * - ss, 1.32 V, 0 C, wcs
-     - BT_SH_R
-     - BT_SH_F
-     - BT_SH_S
-     - BT_SH_I
+     - 10.77
+     - 10.08
+     - 2.56
+     - 0.196
    * - ff, 1.08 V, 70 C, bcs
-     - BT_FL_R
-     - BT_FL_F
-     - BT_FL_S
-     - BT_FL_I
+     - 11.25
+     - 10.59
+     - 1.38
+     - 0.163
+   * - ss, 1.08 V, 0 C, bcs
+     - 7.61
+     - 7.71
+     - 2.23
+     - 0.168
+   * - ff, 1.32 V, 70 C, wcs
+     - 16.54
+     - 13.91
+     - 1.31
+     - 0.239
 
 The capacitor network (capnet) also takes q1 and q2. Its sampling switches now track the OTA output from the clk edge instead of from the end of the window, and the value they hold at each falling q edge is the settled one, as before. Its q-driven timers (qt1 and qt2, 3.1 nA into 1 pF) now drain for the whole half period, about 0.155 V per window instead of 0.12 V.
 
@@ -129,7 +139,40 @@ A figure that combines several transients, such as the gain from the +5 and -5 m
 Bench cost
 ----------
 
-With the fixture's time points the whole amplifier costs about 75 to 90 CPU-s per simulated millisecond at tt and up to about 140 at ff_hot, against 30 to 45 without them. A 2.6 ms run from reset therefore takes 4 to 6 CPU-minutes. The function bench is split into function (+5, -5 and +25 mV) and function_offset (+-15 and +-25 mV) so that each stays under an hour at every corner, and the substrate runs read five periods from 1.6 ms. The trimmed-gain row (about 72 runs) cannot fit a CI run of about an hour on 8 cores, so its bench is out of the CI configuration, and the substrate run with the other n-well tie is out too. The offset row runs its 20 samples at tt alone, as the row asks, which is 20 runs of 2.6 ms, about 100 CPU-minutes.
+The first fixture time points gave about 75 to 90 CPU-s per simulated millisecond at tt and up to about 140 at ff_hot, against 30 to 45 without them. Two changes since then have raised the cost. The fixture now holds the step under 0.1 us from 6.8 to 15.2 us after every clk edge (solver settings, above), and the core is simulated as extracted, with 130 transistors and 126 resistor segments against 64 and 9 in its schematic, because the layout has dummies, split fingers and resistors drawn in segments. On commit 532cf7e the function_offset bench (two runs of 1.45 ms) took 17.7 minutes at tt and 22.3 minutes at ss_cold (signoff sim, with 8 to 10 runs sharing the 8 cores), about 370 to 460 s per simulated millisecond. The same deck cut to 0.8 ms at tt took 4.8 minutes with the extracted core and 2.8 minutes with the core's schematic, run side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated per corner (ms)
+     - Corners or runs
+   * - function
+     - 7.8
+     - 3
+   * - function_offset
+     - 2.9
+     - 3
+   * - substrate
+     - 6.3
+     - 3
+   * - supply_step
+     - 6.0
+     - 3
+   * - startup
+     - 8.0
+     - 3
+   * - current
+     - 1.0
+     - tt
+   * - offset
+     - 2.6
+     - 20 samples at tt
+   * - gain_trim
+     - 4.35
+     - 12 points
+
+At 400 s per millisecond the benches in CI come to about 145 ms, about 16 CPU-hours, so a CI run takes about two hours on 8 cores against the 30 minutes aimed at. The trimmed-gain bench would add 52 ms, about 6 CPU-hours, so it runs outside CI as `make gain-trim`, and function_offset keeps the gain between 15 and 25 mV at every corner in CI. The offset row runs its 20 samples at tt alone, as the row asks.
 
 The offset bench reads behind the electrodes, whose 51 kohm and 47 nF settle with 2.4 ms. The input current that the chopper draws leaves a drop across them that still moves during the reading, so the bench adds the drop's remaining change, its slope over the reading times the time constant, to the offset it reads. In two samples at tt this term was under 0.08 uV.
 
@@ -301,7 +344,7 @@ The capacitor network works at ss_cold_high and ff_hot_wcs, where the trim range
 
 The core misses at three crossings. At ff_hot_low (ff, 70 C, 1.08 V) the output stacks leave saturation at +-0.25 V (the PMOS cascode by 74 mV and the NMOS sink by 31 mV), so the DC gain falls to 40.8 dB there, which would leave a loop gain of about 14 dB in the amplifier. The gain at the common mode is 73.6 dB, and the output common mode moves 36 mV. At ss_cold_bcs the gain is 87.4 dB at the common mode and 75.0 dB at +-0.25 V, the output common mode moves 44 mV and the tail current moves 0.91% for 100 mV of supply. At ff_hot_wcs the gain is 89.5 dB and 86.8 dB. At ss_cold_high every figure meets its need. The OTA's own input noise at ff_hot_low is 70.5 nV/rtHz, above the 70 nV/rtHz that the noise row allows the whole amplifier.
 
-The chopper logic misses at ff_hot_wcs, where the non-overlap gap is 0.99 ns against the 1 ns least. The logic contains no resistor or capacitor from the kit, so the same run at ff_hot gives the same 0.99 ns, which a run of the testbench at ff_hot confirmed. The gap comes from six delay cells on each side (GapCells in the logic's source), and one more cell on each side would scale it to about 1.15 ns at ff and 2.3 ns at ss with 1.08 V. That is an estimate from the gaps above, not a run. The logic's leakage at 70 C on ff is 0.19 to 0.24 uA, against the 0.1 uA that the current budget gives it at tt.
+The chopper logic misses at ff_hot_wcs, where the non-overlap gap is 0.99 ns against the 1 ns least. The logic contains no resistor or capacitor from the kit, so the same run at ff_hot gives the same 0.99 ns, which a run of the testbench at ff_hot confirmed. The gap comes from six delay cells on each side (GapCells in the logic's source), and one more cell on each side would scale it to about 1.15 ns at ff and 2.3 ns at ss with 1.08 V. That was an estimate. With a seventh cell on each side (commit f2ee17c) the testbench gives 1.12 ns between p1 and p2 and between q1 and q2 at ff_hot and ff_hot_wcs, 1.49 ns at tt and 2.25 ns at ss_cold and ss_cold_bcs, so the crossing is met. The logic's leakage at 70 C on ff is 0.19 to 0.24 uA, against the 0.1 uA that the current budget gives it at tt.
 
 The blanking timer's delay is compared with 8 time constants of the closed loop, taken as 1/(2 pi f) from the differential loop's unity-gain frequency in the core testbench of the same case (9.9 us at tt, 9.8, 10.4, 8.8 and 11.6 us at the crossings). It falls short at ss_cold_bcs (6.9 us), at ff_hot_low (9.9 us) and on the falling edge at ss_cold_high (9.6 us), and at ff_hot_wcs it draws 0.305 uA against the 0.3 uA limit. The output chopper's corner follows its resistor and capacitor corners from 656 Hz to 1.55 kHz. Both blocks are to be run again after their redesign.
 
@@ -339,3 +382,13 @@ Conditional expressions in control blocks
 -----------------------------------------
 
 The first blank_delay deck took the later of two crossings with ``a > b ? a : b`` in a ``let``, and ngspice returned the first operand whatever the comparison gave, so the window printed was that of pass alone. The decks now take the larger value as ``(a + b + abs(a - b)) / 2``.
+
+The other n-well tie under signoff
+----------------------------------
+
+The first deck for the input pair's n-well on vdd redefined the subcircuit core in the deck itself. signoff drops a deck's own copies of listed cells, and core became a listed cell with the drawn layout, so that deck would have simulated the same core as the substrate bench. This was found in the deck that signoff wrote for a run at tt, which held no core of its own. The comparison now runs from two study decks (benches/substrate_well_source.sp and benches/substrate_well_vdd.sp), each with its own core under another name (core_study) and a top level of its own (benches/well_tie_top.sp), on the schematic of the OTA and the common-mode feedback at every corner. `make well-tie` runs both and prints them on one table.
+
+Loop bench operating point
+--------------------------
+
+With the rebuilt blanking timer in the deck, held by the clock at its low level, the loop bench's operating point at tt did not converge on commit 532cf7e. gmin stepping, source stepping and the transient operating point all failed, with every node NaN and trouble named at vdd. The same deck converged at once with the timer's two gate lines held by ideal sources, and also with the kit's tie cells on them, at 0.535 V output common mode and 0.567 V on vg, as the noise bench gives at tt. ss_cold and ff_hot converged with the timer in place. The loop bench now ties the blanking lines, as it ties every other switch line in phase 1. The timer's gate load on ibias is then absent from that bench. The noise bench and the reset loop bench keep the timer and converge at every corner.

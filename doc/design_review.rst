@@ -200,3 +200,110 @@ Before they were rebuilt, both blocks were reviewed from the specification and t
      - Holds
      - None needed.
      -
+
+Review of the blanking switches and the regulated pseudo-resistors
+------------------------------------------------------------------
+
+After both were built, one reviewer read the specification, the changed plan and the two design-note entries that describe them (blanking timer; pseudo-resistors and the input pair's gate current), and no circuit or bench. The reviewer's figures come from single-device ngspice decks at tt, ss_cold, ff_hot and the two supply crossings, which are not kept in the project. Switch figures were given per um of width. The blanking gate as built is 0.5 um NMOS and 1 um PMOS at 0.13 um, and the reviewer did not know the string's diode size and mirror ratio, which the entry did not state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - Charge of the blanking gate into rhigh and the MIM at the end of each window, level-dependent, with +20 mV on the electrodes.
+     - Holds
+     - About 4 uV per um at the outputs, a gain term of 0.001% per um.
+     - offset; function at every corner
+   * - B2
+     - The gate swing follows vdd, so the injected charge moves with a supply step.
+     - Holds
+     - 0.07 uV per um at the input for 100 mV.
+     - supply_step at every corner
+   * - B3
+     - Leakage of the open gate at ff_hot while the bounce lifts its gate with vss.
+     - Holds
+     - 0.4 uV per um at the input, taking the OTA side to follow vss fully.
+     - substrate at every corner
+   * - B4
+     - The closed gate rectifies the bounce where one device carries the level at ss_cold, and more so as it narrows.
+     - Holds for 0.3 um and wider
+     - Both devices are at least 0.5 um wide.
+     - substrate at every corner
+   * - B5
+     - A window of 8 us is only 5.7 to 6.7 closed-loop time constants, and the window figures were not on record.
+     - Weakens function
+     - The block testbench figures are now in the design notes (blanking timer). The window was compared with 8 time constants of the loop at the same case only for the first timer (design notes, block testbenches at the crossings), and the blank_delay row's 8 us floor was not raised.
+     - blank_delay at every corner; open in signoff/pending (crossings_blanking)
+   * - B6
+     - The two gate lines return at different times and each output reconnects on the earlier line at ss_cold, so the window that counts is up to 2.4 us shorter than the one measured, which could give 5 to 9 uV with a supply step.
+     - Weakens supply_step
+     - No change yet. blank_delay takes the later line.
+     - supply_step at every corner; open in signoff/pending (design_review_changes)
+   * - B7
+     - The q lines and the opening of the gate race at the clk edge.
+     - Holds
+     - 0.010 to 0.025% of gain with a fixed sign.
+     - function at every corner
+   * - B8
+     - The slewing gate lines can cross the switch threshold more than once under bounce.
+     - Holds
+     - At most 0.63 uV per um at the input.
+     - substrate at every corner, both bounce phases
+   * - B9
+     - Start-up from reset with the gate's first windows inside reset.
+     - Holds
+     - The q lines are low through reset and four clk periods.
+     - startup at every corner
+   * - P1
+     - The 5 x 12/1.6 um pair adds about 25 nV/rtHz at ff_hot, and the rest of the amplifier comes to 55.8 nV/rtHz, so the pair alone cannot bring the noise under 70 nV/rtHz.
+     - Fails noise at ff_hot
+     - Open. The design notes (noise at ff_hot) record three attempts.
+     - noise at every corner; signoff/pending (noise)
+   * - P2
+     - The string as the design-note entry describes it gives 11 to 13 Gohm and saturates at 4 to 5 pA, under the pair's gate current, which disagrees with the entry's 3.4 to 3.6 Gohm.
+     - Fails function if built as described
+     - Open. The entry is to state the string's diode size, mirror ratio and well ties, and the capnet testbench is to sweep the string's current to twice the worst gate current.
+     - signoff/pending (design_review_changes)
+   * - P3
+     - At ff_hot the string's bias diode sits 44 mV from zero gate drive, so leakage sets much of its conductance.
+     - Weakens function at ff_hot
+     - Open.
+     - signoff/pending (design_review_changes)
+   * - P4
+     - vg within 32 mV of the output common mode leaves the tail 49 to 87 mV in the bounce trough at ss_cold.
+     - Weakens substrate at ss_cold
+     - Open, with the output common mode at ss_cold.
+     - substrate at ss_cold; signoff/pending (pseudo_resistors, output_common_mode)
+   * - P5
+     - vg is known only at the phase-one operating point, without the hold's sampling pedestal.
+     - Weakens function and substrate
+     - Open.
+     - signoff/pending (design_review_changes)
+   * - P6
+     - Bounce locked to the clock leaves a DC error on the sampled average, which reaches vg over 66 ms or more, far past the substrate bench's reading.
+     - Weakens substrate
+     - Open.
+     - signoff/pending (design_review_changes)
+   * - P7
+     - The sampling pedestal follows the supply step.
+     - Holds
+     - About 2.4 mV per um on vg's common mode, inside the chopped domain.
+     - supply_step at every corner
+   * - P8
+     - Noise of the strings near 10 kHz.
+     - Holds
+     - 4.7 nV/rtHz differential, 0.4% of the noise power at ff_hot.
+     - noise at every corner
+   * - P9
+     - The hold starts from what the supply ramp leaves.
+     - Holds
+     - It converges with 1.93 ms, and the startup row reads the differential output.
+     - startup at every corner
+
+The reviewer did not simulate the OTA, its loop or the whole amplifier, ran no mismatch, and did not check the capnet q-driven timers or the 1/192 current split at picoampere levels.

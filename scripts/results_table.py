@@ -39,6 +39,22 @@ def printed(folder):
     return found
 
 
+def views(spec):
+    """Return the netlists that the run simulated, from the cells that signoff wrote for each run."""
+    kinds = set()
+    for cells in spec.glob("*/*/cells.spice"):
+        text = cells.read_text(errors="replace")
+        if "* core, extracted by Magic" in text:
+            kinds.add("extracted")
+        elif re.search(r"(?m)^\.subckt core ", text):
+            kinds.add("schematic")
+    if kinds == {"extracted"}:
+        return "with the core (the OTA and its common-mode feedback) as extracted from its layout and the other blocks on their schematics"
+    if kinds == {"schematic"}:
+        return "on the schematic"
+    raise SystemExit(f"results_table: the runs in {spec} show the core as {sorted(kinds) or 'nothing'}")
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: results_table.py SPEC_FOLDER RUN_NAME")
@@ -57,7 +73,7 @@ def main():
             table.setdefault(f"{bench}.{name}", {}).setdefault(corner, []).append((point, value))
 
     # Write one line for each row
-    lines = [START, "", f"Figures from {run}, on the schematic. A dash is a run that gave no value, and a blank is a corner "
+    lines = [START, "", f"Figures from {run}, {views(spec)}. A dash is a run that gave no value, and a blank is a corner "
              "that the row does not visit. Rows with several points or samples show the worst one measured.", "",
              "| row | limit | unit | " + " | ".join(CORNERS) + " | status |", "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows():

@@ -40,3 +40,24 @@ def test_judged_in_both_directions():
     assert not results_table.judged(row, 21.0)
     assert not results_table.judged(row, 19.0)
     assert results_table.judged({"max": 70}, -1.0)
+
+
+def test_views_from_the_cells_of_each_run(tmp_path):
+    run = tmp_path / "noise" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench noise\n* core, extracted by Magic\n.subckt core a b\n.ends\n")
+    assert "extracted" in results_table.views(tmp_path)
+    (run / "cells.spice").write_text("* The cells of bench noise\n.subckt core a b\n.ends\n")
+    assert results_table.views(tmp_path) == "on the schematic"
+
+
+def test_views_of_mixed_or_missing_runs_fail(tmp_path):
+    import pytest
+    with pytest.raises(SystemExit):
+        results_table.views(tmp_path)
+    for bench, marker in (("noise", "* core, extracted by Magic\n"), ("current", "")):
+        run = tmp_path / bench / "tt"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(marker + ".subckt core a b\n.ends\n")
+    with pytest.raises(SystemExit):
+        results_table.views(tmp_path)

@@ -49,9 +49,9 @@ Figures from the CI run of commit d004f27 (.ci/run in a fresh clone with ../shar
 
 ## Status
 
-The whole amplifier is built on the schematic, and in the CI run of commit d004f27 its gain at code 16 is 19.97 V/V at tt, 19.90 V/V at ss_cold and 19.96 V/V at ff_hot. The output of that run's +25 mV transient at tt is plotted in `doc/function_tt.png`, which `scripts/plot_function.py` writes from the function bench's output file. Every n-well junction is a linear capacitor from the kit's junction data, the blanking timer has no regenerative stage, the common-mode reference sits at the middle of the output stacks' window, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
+The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by a switch in each output, driven on slow gate lines from the blanking timer, so no node switches fast away from the clock edges, and the function_offset runs at tt and ss_cold that stopped with the first timer went through (signoff sim on commit 532cf7e). Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge and where the timer's slow stages move, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
 
-Three faults keep rows open. Some runs still stop where clkd crosses, about 10 us after a clock edge, and one stop voids the bench at that corner. The pseudo-resistors cannot carry the input pair's gate current, so the phase-1 operating point of the noise and loop benches does not converge. The offset and trimmed-gain benches cost more than a CI run can hold and are out of the CI configuration. The design notes describe each, and every open row, with its reason, is in `signoff/pending`.
+Rows still open are listed with their reasons in `signoff/pending`. The noise misses at ff_hot and the supply step misses at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The trimmed-gain bench runs outside CI for its cost. The Python model, the logic bench, the reset test, the chopper logic's flow and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
 
 ## Pins
 
@@ -69,11 +69,11 @@ Three faults keep rows open. Some runs still stop where clkd crosses, about 10 u
 
 ## Tools
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys and the sign-off command `signoff`. `signoff` runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, Python with the klayout module (`PYTHON_EXE`) and the sign-off command `signoff`. `signoff` runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Use
 
-Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`). It takes about 15 minutes on one core.
+Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`). Its three 2.6 ms runs take about 50 minutes on one core with the extracted core.
 
 ```
 make demo
@@ -85,7 +85,7 @@ Run the tests, which are the Python unit tests followed by `signoff run` on ever
 make test
 ```
 
-`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. `make crossings` runs them at the crossings of the ranges (ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and each end's transistors against the other end's resistors and capacitors), and the design notes record its figures. Neither target is part of CI.
+`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. `make crossings` runs them at the crossings of the ranges (ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and each end's transistors against the other end's resistors and capacitors), and the design notes record its figures. `make gain-trim` runs the trimmed-gain bench at its twelve points, which costs too much for CI. `make well-tie` runs the substrate bench on the schematic with the input pair's n-well on its source and on vdd, at tt, ss_cold and ff_hot, and prints both on one table. None of these targets is part of CI.
 
 The benches in `benches/` are plain ngspice decks that include `benches/fixture.sp`, which holds the supplies, the substrate resistor, the clock, reset and trim sources, the tester or electrode sources and the output loads. A deck changes the fixture's parameters with `alterparam` and `reset`, so a shift is always the difference of two runs of one deck.
 
