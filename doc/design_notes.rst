@@ -78,7 +78,7 @@ The capacitor network (capnet) also takes q1 and q2. Its sampling switches now t
 Delay cells in the non-overlap loop
 -----------------------------------
 
-The chopper logic alone, with ideal clocks, stopped with 'timestep too small' at clock edges while its non-overlap loops used sg13g2_dlygate4sd3_1 (L = 500 nm inside). With sg13g2_dlygate4sd2_1 or sd1 the same logic ran 3 ms cleanly. The loops now use six sd2 cells on each side. With the output chopper and its timer as the q lines' load, the nonoverlap bench gives a gap of 1.46 to 1.48 ns at tt, 2.19 to 2.23 ns at ss_cold and 1.11 ns at ff_hot between p1 and p2, and the same within 2 ps between q1 and q2. ff_hot is 0.11 ns above the 1 ns floor, so any change in the loop's load must be checked there.
+The chopper logic alone, with ideal clocks, stopped with 'timestep too small' at clock edges while its non-overlap loops used sg13g2_dlygate4sd3_1 (L = 500 nm inside). With sg13g2_dlygate4sd2_1 or sd1 the same logic ran 3 ms cleanly. The loops used six sd2 cells on each side at first. With the output chopper and its timer as the q lines' load, the nonoverlap bench then gave a gap of 1.46 to 1.48 ns at tt, 2.19 to 2.23 ns at ss_cold and 1.11 ns at ff_hot between p1 and p2, and the same within 2 ps between q1 and q2, while the chopper logic's own testbench gave 0.997 ns at ff_hot. The loops now use seven cells on each side, and the nonoverlap bench gives 1.65 to 1.66 ns at tt, 2.43 to 2.49 ns at ss_cold and 1.25 to 1.26 ns at ff_hot (signoff sim on commit f2ee17c).
 
 Solver settings for the whole amplifier
 ---------------------------------------
@@ -347,6 +347,8 @@ The core misses at three crossings. At ff_hot_low (ff, 70 C, 1.08 V) the output 
 The chopper logic misses at ff_hot_wcs, where the non-overlap gap is 0.99 ns against the 1 ns least. The logic contains no resistor or capacitor from the kit, so the same run at ff_hot gives the same 0.99 ns, which a run of the testbench at ff_hot confirmed. The gap comes from six delay cells on each side (GapCells in the logic's source), and one more cell on each side would scale it to about 1.15 ns at ff and 2.3 ns at ss with 1.08 V. That was an estimate. With a seventh cell on each side (commit f2ee17c) the testbench gives 1.12 ns between p1 and p2 and between q1 and q2 at ff_hot and ff_hot_wcs, 1.49 ns at tt and 2.25 ns at ss_cold and ss_cold_bcs, so the crossing is met. The logic's leakage at 70 C on ff is 0.19 to 0.24 uA, against the 0.1 uA that the current budget gives it at tt.
 
 The blanking timer's delay is compared with 8 time constants of the closed loop, taken as 1/(2 pi f) from the differential loop's unity-gain frequency in the core testbench of the same case (9.9 us at tt, 9.8, 10.4, 8.8 and 11.6 us at the crossings). It falls short at ss_cold_bcs (6.9 us), at ff_hot_low (9.9 us) and on the falling edge at ss_cold_high (9.6 us), and at ff_hot_wcs it draws 0.305 uA against the 0.3 uA limit. The output chopper's corner follows its resistor and capacitor corners from 656 Hz to 1.55 kHz. Both blocks are to be run again after their redesign.
+
+After the blanking switches were built, the blank, chop_out and chopgen testbenches ran again at tt, ss_cold, ff_hot and the four crossings (scripts/block_benches.py on commit 95d7339, and chopgen_tb again on commit f2ee17c with seven delay cells). The blanking windows are in the entry on the blanking timer, and they miss 8 to 15 us at ss_cold_bcs and ff_hot_wcs. The output chopper passes its signal with a gain of 0.9999 to 1 at every case, its low-pass corner runs from 643 Hz (ss_cold) to 1.55 kHz (ff_hot), and its blanking switches open and close within the timer's window. The chopper logic passes its own checks at every case run.
 
 Estimates in the drawn cells
 ----------------------------

@@ -24,7 +24,7 @@ Findings before design
      - The input switch resistance and the OTA settling loss change with vdd, so the gain and the demodulated offset move with a supply step.
      - Fails supply step
      - A blanking timer keeps the output chopper open for about 10 us after each clock edge, so the low-pass only sees settled output.
-     - supply_step; gain_trim
+     - supply_step; gain_trim at its 12 points (make gain-trim, outside CI)
    * - R3
      - A 0.32 V substrate edge left the OTA outputs behind, so the low output fell below its NMOS stack on every rising edge and the dropout demodulated to DC.
      - Fails substrate
@@ -53,7 +53,7 @@ Findings before design
    * - R8
      - A 20 ns non-overlap gap needed about 1,200 logic transistors and put the sign-off run at about 17 CPU-hours.
      - Fails CI time
-     - A 1 to 3 ns gap from a few delay cells. The other n-well tie is its own bench, so it runs in parallel.
+     - A 1 to 3 ns gap from seven delay cells on each side. The other n-well tie runs outside CI as make well-tie.
      - .ci/run prints its run time
    * - R9
      - The low-pass resistors add about 20 nV/rtHz at the input, which the noise budget had left out.
@@ -128,13 +128,13 @@ One reviewer read the specification and the changed plan and worked cases agains
    * - R13
      - With the core extracted, the other n-well tie cannot be made from the same netlist.
      - Mixes views
-     - The tie is compared on the schematic at every corner before drawing.
-     - substrate; benches/substrate_other_tie.sp, out of CI for its cost (signoff/pending, substrate_other_tie)
+     - The tie is compared on the schematic at every corner by two study decks with a core of their own, which signoff keeps (design notes, the other n-well tie under signoff). The core was drawn with the pair's well on its source before this comparison had run.
+     - make well-tie; signoff/pending (well_tie)
    * - R14
      - gain_trim repeats its code runs at each of its 12 points, 72 to 180 CPU-minutes.
      - Fails CI time
      - Each gain reading is one 1.45 ms run from reset with the low-pass starting at the common mode, reading both signs and extrapolating three whole periods of each to the settled output (design notes, settled outputs from short runs).
-     - gain_trim at its 12 points; gain_settled beside gain in the function bench; tests/test_measure.py; CI run time printed by .ci/run
+     - gain_settled beside gain in the function bench; tests/test_measure.py; CI run time printed by .ci/run. With the extracted core the 12 points cost about 6 CPU-hours, so they run outside CI as make gain-trim (design notes, bench cost), and signoff/pending keeps gain_trimmed open
    * - R15
      - A deck that keeps the larger signed value of two bounce phases prints +30 uV where the other phase gave -270 uV.
      - Hides a failing phase
