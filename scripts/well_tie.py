@@ -18,7 +18,7 @@ BENCH = """
 [[bench]]
 name = "{name}"
 deck = "benches/{name}.sp"
-minutes = 60
+minutes = 150
 post = "python3 benches/shift.py out_quiet out_early out_late"
 """
 
