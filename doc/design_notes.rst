@@ -172,7 +172,9 @@ The first fixture time points gave about 75 to 90 CPU-s per simulated millisecon
      - 4.35
      - 12 points
 
-At 400 s per millisecond the benches in CI come to about 145 ms, about 16 CPU-hours, so a CI run takes about two hours on 8 cores against the 30 minutes aimed at. The trimmed-gain bench would add 52 ms, about 6 CPU-hours, so it runs outside CI as `make gain-trim`, and function_offset keeps the gain between 15 and 25 mV at every corner in CI. The offset row runs its 20 samples at tt alone, as the row asks.
+At 400 s per millisecond the benches in CI come to about 145 ms, about 16 CPU-hours, so a CI run takes about two hours on 8 cores against the 30 minutes aimed at. The CI run of commit a4844f6 showed that this is optimistic for the decks behind the electrodes and with bounce. Each offset sample (2.6 ms) took about 30 minutes with 8 to 11 runs on the 8 cores, and the substrate bench's quiet run (2.1 ms, no bounce yet) took about 65 minutes at tt, so its two runs with 1 MHz bounce, whose 20 ns edges are breakpoints as well, cannot finish inside the bench's 150 minutes. The study decks of the n-well tie, on the core's schematic, took about 55 minutes for the same quiet run, and were stopped there to leave the cores to CI. The trimmed-gain bench would add 52 ms, about 6 CPU-hours, so it runs outside CI as `make gain-trim`, and function_offset keeps the gain between 15 and 25 mV at every corner in CI. A first try of `make gain-trim` beside CI, at the lowest priority, timed out at every point after 30 minutes, so its limit is now 90 minutes.
+
+The cost is set mostly by the fixture's time points in the window where the blanking timer's slow stages move: 84 breakpoints after each clk edge, each followed by a few short steps, against 13 in the first fixture. Holding these stages without so many breakpoints, or making the stages themselves safe for a long step, is the open item that decides whether CI can hold every row (signoff/pending, bench_cost). The offset row runs its 20 samples at tt alone, as the row asks.
 
 The offset bench reads behind the electrodes, whose 51 kohm and 47 nF settle with 2.4 ms. The input current that the chopper draws leaves a drop across them that still moves during the reading, so the bench adds the drop's remaining change, its slope over the reading times the time constant, to the offset it reads. In two samples at tt this term was under 0.08 uV.
 
