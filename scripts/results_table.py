@@ -2,6 +2,7 @@
 """README results table"""
 
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -22,6 +23,20 @@ def rows():
 def judged(row, value):
     low, high = row.get("min", float("-inf")), row.get("max", float("inf"))
     return low <= value <= high
+
+
+def margin(row, value):
+    """Return the distance from a value to the nearer limit, negative outside the limits."""
+    return min(value - row.get("min", float("-inf")), row.get("max", float("inf")) - value)
+
+
+def worst(row, values):
+    """Return the figure that the row is judged by: |mean| + 3 sigma over samples, else the value nearest a limit."""
+    if row.get("statistic") == "3sigma":
+        if len(values) < 2:
+            raise ValueError(f"row {row['name']} needs two samples or more for 3 sigma")
+        return abs(statistics.mean(values)) + 3 * statistics.stdev(values)
+    return min(values, key=lambda value: margin(row, value))
 
 
 def printed(folder):
@@ -74,7 +89,7 @@ def main():
 
     # Write one line for each row
     lines = [START, "", f"Figures from {run}, {views(spec)}. A dash is a run that gave no value, and a blank is a corner "
-             "that the row does not visit. Rows with several points or samples show the worst one measured.", "",
+             "that the row does not visit. Rows with several points show the one nearest a limit, and rows over mismatch samples show |mean| + 3 sigma.", "",
              "| row | limit | unit | " + " | ".join(CORNERS) + " | status |", "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows():
         if "min" in row and "max" in row:
@@ -83,10 +98,9 @@ def main():
             limit = f"at least {row['min']}"
         else:
             limit = f"at most {row['max']}"
-        points = 1 if row.get("samples") else None
         cells, status, measured, missing = [], "met", False, False
         for corner in CORNERS:
-            if corner not in row.get("corners", CORNERS):
+            if corner not in row.get("corners", ["tt"] if row.get("samples") else CORNERS):
                 cells.append("")
                 continue
             found = table.get(row["figure"], {}).get(corner, [])
@@ -97,11 +111,11 @@ def main():
                 continue
             measured = True
             values = [value for _, value in found]
-            worst = max(values, key=lambda value: 0 if judged(row, value) else 1 + abs(value))
-            cells.append(f"{worst:.4g}" + ("" if len(found) == expected or points else f" ({len(found)} of {expected})"))
+            figure = worst(row, values)
+            cells.append(f"{figure:.4g}" + ("" if len(found) == expected else f" ({len(found)} of {expected})"))
             if len(found) < expected and status == "met":
                 status = "not measured everywhere"
-            if not all(judged(row, value) for value in values):
+            if not judged(row, figure):
                 status = "unmet"
         if missing:
             status = "partly measured, " + status if measured and status == "unmet" else ("partly measured" if measured else "not measured")

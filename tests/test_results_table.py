@@ -61,3 +61,23 @@ def test_views_of_mixed_or_missing_runs_fail(tmp_path):
         (run / "cells.spice").write_text(marker + ".subckt core a b\n.ends\n")
     with pytest.raises(SystemExit):
         results_table.views(tmp_path)
+
+
+def test_worst_is_nearest_a_limit_in_both_orders():
+    row = {"name": "gain", "min": 19.1, "max": 20.9}
+    assert results_table.worst(row, [20.0, 20.8, 19.5]) == 20.8
+    assert results_table.worst(row, [19.5, 20.8, 20.0]) == 20.8
+    assert results_table.worst(row, [20.0, 21.5]) == 21.5
+    assert results_table.worst({"name": "shift", "min": -10, "max": 10}, [3.3, -16.3]) == -16.3
+
+
+def test_three_sigma_over_samples():
+    row = {"name": "offset", "min": -20, "max": 20, "statistic": "3sigma"}
+    assert abs(results_table.worst(row, [1.0, -1.0, 1.0, -1.0]) - 3 * (4 / 3) ** 0.5) < 1e-12
+    assert abs(results_table.worst(row, [-2.0, -4.0]) - (3 + 3 * 2 ** 0.5)) < 1e-12
+
+
+def test_three_sigma_needs_two_samples():
+    import pytest
+    with pytest.raises(ValueError):
+        results_table.worst({"name": "offset", "statistic": "3sigma"}, [1.0])
