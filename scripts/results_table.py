@@ -40,7 +40,7 @@ def worst(row, values):
 
 
 def printed(folder):
-    """Return {figure: value} of the 'name = number' lines of a run that ended cleanly, else {}."""
+    """Return {figure: [values]} of the 'name = number' lines of a run that ended cleanly, else {}."""
     found = {}
     for log in ("command.log", "run.log", "post.log"):
         path = folder / log
@@ -50,7 +50,7 @@ def printed(folder):
             if re.search(failed, path.read_text(), re.M):
                 return {}
             for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()):
-                found[name.lower()] = float(value)
+                found.setdefault(name.lower(), []).append(float(value))
     return found
 
 
@@ -84,8 +84,8 @@ def main():
         corner = next((name for name in CORNERS if point == name or point.startswith(name + "_")), None)
         if corner is None:
             raise SystemExit(f"results_table: {folder} names no known corner")
-        for name, value in printed(folder).items():
-            table.setdefault(f"{bench}.{name}", {}).setdefault(corner, []).append((point, value))
+        for name, values in printed(folder).items():
+            table.setdefault(f"{bench}.{name}", {}).setdefault(corner, []).extend((point, value) for value in values)
 
     # Write one line for each row
     lines = [START, "", f"Figures from {run}, {views(spec)}. A dash is a run that gave no value, and a blank is a corner "
@@ -112,8 +112,9 @@ def main():
             measured = True
             values = [value for _, value in found]
             figure = worst(row, values)
-            cells.append(f"{figure:.4g}" + ("" if len(found) == expected else f" ({len(found)} of {expected})"))
-            if len(found) < expected and status == "met":
+            points = len({point for point, _ in found})
+            cells.append(f"{figure:.4g}" + ("" if points == expected else f" ({points} of {expected})"))
+            if points < expected and status == "met":
                 status = "not measured everywhere"
             if not judged(row, figure):
                 status = "unmet"

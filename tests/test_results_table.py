@@ -10,18 +10,18 @@ spec.loader.exec_module(results_table)
 
 def test_figures_of_a_clean_run(tmp_path):
     (tmp_path / "command.log").write_text("running noise_hold ...\nvn_nv = 55.5\npm_dm_deg = -3e1\n")
-    assert results_table.printed(tmp_path) == {"vn_nv": 55.5, "pm_dm_deg": -30.0}
+    assert results_table.printed(tmp_path) == {"vn_nv": [55.5], "pm_dm_deg": [-30.0]}
 
 
 def test_retried_command_keeps_its_figures(tmp_path):
     (tmp_path / "command.log").write_text("function: stopped with 'timestep too small' under A; trying the next setting\ngain = 19.9\n")
-    assert results_table.printed(tmp_path) == {"gain": 19.9}
+    assert results_table.printed(tmp_path) == {"gain": [19.9]}
 
 
 def test_post_script_figures_join_the_deck(tmp_path):
     (tmp_path / "run.log").write_text("out_quiet           =  3.9e-01 from=  1.6e-03 to=  2.1e-03\n")
     (tmp_path / "post.log").write_text("shift_uv = -54.43\n")
-    assert results_table.printed(tmp_path) == {"shift_uv": -54.43}
+    assert results_table.printed(tmp_path) == {"shift_uv": [-54.43]}
     (tmp_path / "post.log").write_text("shift_uv = 1.0\nTraceback (most recent call last):\n")
     assert results_table.printed(tmp_path) == {}
 
@@ -81,3 +81,8 @@ def test_three_sigma_needs_two_samples():
     import pytest
     with pytest.raises(ValueError):
         results_table.worst({"name": "offset", "statistic": "3sigma"}, [1.0])
+
+
+def test_every_printed_value_is_kept(tmp_path):
+    (tmp_path / "run.log").write_text("window_us = 11.61\nwindow_us = 13.85\n")
+    assert results_table.printed(tmp_path) == {"window_us": [11.61, 13.85]}
