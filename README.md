@@ -18,7 +18,7 @@ The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors c
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the CI run of commit a4844f6 (.ci/run in a fresh clone with ../shared beside it), read at 07:04 on 2026-12-24 before its verdict, while startup at ss_cold and ff_hot and function_offset at ff_hot still ran and after substrate had timed out at every corner, with the core (the OTA and its common-mode feedback) as extracted from its layout and the other blocks on their schematics. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points show the one nearest a limit, and rows over mismatch samples show |mean| + 3 sigma.
+Figures from the CI run of commit a4844f6 (.ci/run in a fresh clone with ../shared beside it, 2026-12-24), whose spec check ended with 13 of 23 rows passed and an error on substrate, which timed out at every corner, with the core (the OTA and its common-mode feedback) as extracted from its layout and the other blocks on their schematics. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points show the one nearest a limit, and rows over mismatch samples show |mean| + 3 sigma.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -33,15 +33,15 @@ Figures from the CI run of commit a4844f6 (.ci/run in a fresh clone with ../shar
 | function | 19.1 to 20.9 | V/V | 19.97 | 19.89 | 19.95 | met |
 | stability_differential | at least 60 | deg | 106.8 | 97.02 | 106.1 | met |
 | stability_common_mode | at least 45 | deg | 78.35 | 64.45 | 76.74 | met |
-| startup | at most 5 | ms | 1.697 | - | - | partly measured |
+| startup | at most 5 | ms | 1.697 | 2.099 | 1.373 | met |
 | model_gain | -0.3 to 0.3 | % | - | - | - | not measured |
 | logic_bench | at most 0 |  | - |  |  | not measured |
 | logic_reset | at most 0 |  | - |  |  | not measured |
 | flow_setup | at least 0 | ns | - |  |  | not measured |
 | flow_hold | at least 0 | ns | - |  |  | not measured |
 | flow_routing | at most 0 |  | - |  |  | not measured |
-| function_offset_positive | 19.1 to 20.9 | V/V | 19.98 | 19.92 | - | partly measured |
-| function_offset_negative | 19.1 to 20.9 | V/V | 19.96 | 19.82 | - | partly measured |
+| function_offset_positive | 19.1 to 20.9 | V/V | 19.98 | 19.92 | 19.94 | met |
+| function_offset_negative | 19.1 to 20.9 | V/V | 19.96 | 19.82 | 19.94 | met |
 | output_common_mode_shift | -20 to 20 | mV | 18.57 | 4.672 | 11.52 | met |
 | stability_reset | at least 45 | deg | 84.67 | 81.88 | 85.35 | met |
 | blank_delay | 8 to 15 | us | 10.56 | 9.064 | 13.85 | met |
