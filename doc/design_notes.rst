@@ -396,3 +396,8 @@ Loop bench operating point
 --------------------------
 
 With the rebuilt blanking timer in the deck, held by the clock at its low level, the loop bench's operating point at tt did not converge on commit 532cf7e. gmin stepping, source stepping and the transient operating point all failed, with every node NaN and trouble named at vdd. The same deck converged at once with the timer's two gate lines held by ideal sources, and also with the kit's tie cells on them, at 0.535 V output common mode and 0.567 V on vg, as the noise bench gives at tt. ss_cold and ff_hot converged with the timer in place. The loop bench now ties the blanking lines, as it ties every other switch line in phase 1. The timer's gate load on ibias is then absent from that bench. The noise bench and the reset loop bench keep the timer and converge at every corner.
+
+Planted circuit fault after the core was drawn
+----------------------------------------------
+
+The planted bias-mirror fault doubles a mirror in the OTA's schematic. Since the core is listed with its layout, every whole-amplifier bench simulates the core as extracted from the layout script, so the patch no longer reaches the simulated netlist. In the CI run of commit a4844f6 the supply current did not move under the fault and the faults check failed. The fault must be planted where the simulated netlist comes from, in the layout script or in a block that is still simulated from its schematic. That is open (signoff/pending).
