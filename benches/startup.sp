@@ -13,10 +13,12 @@ rrampmark rampmark 0 1k
 
 .control
 * Ramp the supply from zero with no operating point, +20 mV from the tester
+* The run ends at 3 ms, and where the output is still outside 1% there, its last
+* periods carry it on as one exponential (benches/settle.py).
 alterparam ramp=1
 alterparam signal=20m
 reset
-tran 0.25u 8m 0 1u uic
+tran 0.25u 3m 0 1u uic
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -83,30 +83,89 @@ def settle_time(time, value, final, tolerance):
 
 
 def settled_value(first, second, third, largest_ratio=0.9):
-    """Return the value that three consecutive window means of a first-order settling approach.
+    """Return the value that three consecutive window means of a first-order settling approach."""
+    return settled_series([first, second, third], largest_ratio)
+
+
+def settled_series(means, largest_ratio=0.9, floor=0.0):
+    """Return the value that consecutive window means of a first-order settling approach.
 
     The low-pass at the output settles as one exponential once chopping runs, so the
     means over equal whole-period windows form a geometric sequence towards the final
-    value, and Aitken's extrapolation gives that value from three of them.
+    value. The ratio is fitted to every step between windows, and Aitken's extrapolation
+    from the last step gives the final value (for three windows, Aitken's formula itself).
+    Where every step is within floor, the output has settled into its ripple and the last
+    mean is returned.
     """
-    values = [first, second, third]
+    values = list(means)
+    if len(values) < 3:
+        raise ValueError(f"at least three window means are needed: {values}")
     if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
         raise ValueError(f"window means must be finite numbers: {values}")
-    step_in = second - first
-    step_out = third - second
+    steps = [b - a for a, b in zip(values, values[1:])]
     scale = max(abs(v) for v in values)
-    if abs(step_in) <= 1e-12 * scale and abs(step_out) <= 1e-12 * scale:
-        return third
-    if step_in == 0:
+    if all(abs(step) <= max(1e-12 * scale, floor) for step in steps):
+        return values[-1]
+    earlier = steps[:-1]
+    if not any(earlier):
         raise ValueError(f"not a settling sequence: {values}")
-    ratio = step_out / step_in
+    ratio = sum(a * b for a, b in zip(earlier, steps[1:])) / sum(a * a for a in earlier)
     if not 0 <= ratio <= largest_ratio:
         raise ValueError(f"not a settling sequence (ratio {ratio:.3g}): {values}")
-    return third + step_out * ratio / (1 - ratio)
+    return values[-1] + steps[-1] * ratio / (1 - ratio)
 
 
-def settled_outputs(log, names):
-    """Return the settled value of each name from its window means name_w1 to name_w3 printed in a log."""
+def electrode_rest_uv(drop_start, drop_end, span, time_constant):
+    """Return the change, in uV, that an electrode drop still makes after a window.
+
+    The drop across an electrode settles as one exponential, so its remaining change is
+    its slope over the window times the time constant. The drop subtracts from the input.
+    """
+    values = [drop_start, drop_end, span, time_constant]
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise ValueError(f"drops, span and time constant must be finite numbers: {values}")
+    if span <= 0 or time_constant <= 0:
+        raise ValueError(f"the span and the time constant must be positive: {span}, {time_constant}")
+    return -(drop_end - drop_start) / span * time_constant * 1e6
+
+
+def settle_time_extrapolated(time, value, final, tolerance, time_constant):
+    """Return when the waveform last lies outside final +- tolerance, carried past the run's end.
+
+    Where the run ends outside the band, the output is taken to settle on as one exponential
+    of the given time constant from its last value, and the time of entering the band is returned.
+    """
+    if time_constant <= 0:
+        raise ValueError("the time constant must be positive")
+    settled = settle_time(time, value, final, tolerance)
+    remaining = abs(value[-1] - final)
+    if remaining <= tolerance:
+        return settled
+    return time[-1] + time_constant * math.log(remaining / tolerance)
+
+
+def settled_outputs(log, names, windows=3, floor=0.0):
+    """Return the settled value of each name from its window means name_w1, name_w2 and on, printed in a log."""
     from cliset.spice import printed
 
-    return {name: settled_value(*(printed(log, f"{name}_w{k}") for k in (1, 2, 3))) for name in names}
+    return {name: settled_series([printed(log, f"{name}_w{k}") for k in range(1, windows + 1)], floor=floor)
+            for name in names}
+
+
+def _finite(values, what):
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise ValueError(f"{what} must be finite numbers: {values}")
+
+
+def gain_between(high, low, volts):
+    """Return the gain from the outputs at two input levels volts apart."""
+    _finite([high, low, volts], "outputs and step")
+    if volts == 0:
+        raise ValueError("the two input levels must differ")
+    return (high - low) / volts
+
+
+def common_mode_shift_mv(full_swing, plus, minus):
+    """Return, in mV, how far the output common mode at full swing lies from its mean at the two small levels."""
+    _finite([full_swing, plus, minus], "common-mode levels")
+    return (full_swing - (plus + minus) / 2) * 1e3

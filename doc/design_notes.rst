@@ -92,7 +92,7 @@ Every bench uses ngspice's default trapezoidal method, with a 1 us step limit, a
 
 A run of the logic alone under a debugger, with a breakpoint in the kit's compiled PSP model, showed the mechanism. At a clock edge ngspice's trial step grows from 2 to 4 to 8 ns, or after a lost breakpoint jumps to a tenth of the step limit, and one step then spans the whole switching cascade from clk through clk_n and clk_buf into the flops' internal clock nodes and stack nodes. The kit's PSP model has no voltage limiting, so Newton's method moves these few-femtofarad nodes by volts, then kilovolts, and after about 23 iterations the solution is NaN. Every retry starts from that NaN, so no smaller step or solver option recovers, which is why they all stopped at the same time. Node vdd is named only because it is the first node that the convergence test reads. Switching off the model's junction, gate-current, GIDL and impact-ionisation terms one at a time (in copies of the model cards, for the diagnosis only) changed nothing. A clock written as a piecewise-linear source with a vertex every 1 to 4 ns along each edge let some of these runs through and not others, and the blanking timer's crossing, which has no breakpoint, failed the same way. It was not kept.
 
-ngspice's OSDI interface evaluates the model at the last Newton iterate, with no predictor, so a step that fails from NaN cannot recover at any smaller size. No change to the circuit or to an estimate removes the hazard, because every kit gate switches within a few picoseconds once its input crosses. What can be controlled is the step at the moments when a cascade switches, and the circuit is made so that these moments are known: the receiver and the flops switch 6 to 26 ns into each clk edge and into the release of rst_n, and nothing switches fast at any other time. The shared bench fixture therefore carries pulse sources on nodes that nothing else touches, whose corners are ngspice breakpoints. Ten of them hold the step under 0.5 ns from 6 to 26 ns into each clk edge, ten more do the same at the release of rst_n, and twenty-one hold it under 0.1 us from 6.8 to 15.2 us after each edge, where the blanking timer's slow stages move at every corner. The clock itself keeps its 20 ns edges.
+ngspice's OSDI interface evaluates the model at the last Newton iterate, with no predictor, so a step that fails from NaN cannot recover at any smaller size. No change to the circuit or to an estimate removes the hazard, because every kit gate switches within a few picoseconds once its input crosses. What can be controlled is the step at the moments when a cascade switches, and the circuit is made so that these moments are known: the receiver and the flops switch 6 to 26 ns into each clk edge and into the release of rst_n, and nothing switches fast at any other time. The shared bench fixture therefore carries pulse sources on nodes that nothing else touches, whose corners are ngspice breakpoints. Ten of them hold the step under 0.5 ns from 6 to 26 ns into each clk edge, ten more do the same at the release of rst_n, and eleven hold it under 0.2 us from 6.8 to 15.2 us after each edge, where the blanking timer's slow stages move at every corner (their spacing is in the entry on bench cost). The clock itself keeps its 20 ns edges.
 
 The marker spacing was chosen from scratch runs of the whole amplifier (not kept) with 1 ms to 5 ms of chopping at tt, ss_cold, ff_hot and ss at 0 C and 1.2 V. These runs had the first timer, whose output clkd gated chopgen's q lines.
 
@@ -139,44 +139,83 @@ A figure that combines several transients, such as the gain from the +5 and -5 m
 Bench cost
 ----------
 
-The first fixture time points gave about 75 to 90 CPU-s per simulated millisecond at tt and up to about 140 at ff_hot, against 30 to 45 without them. Two changes since then have raised the cost. The fixture now holds the step under 0.1 us from 6.8 to 15.2 us after every clk edge (solver settings, above), and the core is simulated as extracted, with 130 transistors and 126 resistor segments against 64 and 9 in its schematic, because the layout has dummies, split fingers and resistors drawn in segments. On commit 532cf7e the function_offset bench (two runs of 1.45 ms) took 17.7 minutes at tt and 22.3 minutes at ss_cold (signoff sim, with 8 to 10 runs sharing the 8 cores), about 370 to 460 s per simulated millisecond. The same deck cut to 0.8 ms at tt took 4.8 minutes with the extracted core and 2.8 minutes with the core's schematic, run side by side.
+CI must finish inside two hours on 8 cores, and the CI run of commit a4844f6 took 13,075 s because its whole-amplifier runs cost about 370 to 460 s of CPU for each simulated millisecond and its benches simulated about 145 ms. The cost per millisecond has two parts. The fixture's time points set the number of steps, and the extracted core sets the cost of each step. Scratch runs of the supply-current deck, 0.45 ms at tt on the netlists of that CI run with four runs sharing the cores, gave these figures (the decks are not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - none (window points every 0.1 us)
+     - 5,111 time points, 160 s
+   * - no window points
+     - stops 8.64 us after the first clk edge, where the ramp inverter starts to move
+   * - window points replaced by a 1.6 MHz source on 1 pF, whose truncation error holds the step near 0.1 us in the window
+     - stops 9.39 us after the clk edge at 550 us
+   * - window points replaced by the same kind of source driven from the timer's nodes
+     - stops 8.86 us after the clk edge at 200 us
+   * - core's coupling capacitors under 1 fF left out (diagnosis only)
+     - 133 s, same time points
+   * - core's 126 resistor segments as plain resistors (diagnosis only)
+     - 143 s, same time points
+   * - core's schematic in place of the extracted core
+     - 64 s, same time points
+
+So the step count is kept by breakpoints alone, and the extracted core costs about 2.5 times the schematic for each step, of which about a sixth is its small coupling capacitors and a tenth its resistor segments. Steps limited by truncation error alone were not safe in the window. After each breakpoint ngspice cuts the step to a tenth of the interval to the next one and restarts at first order, so the window's points cost about four steps each. Runs of 1 ms at tt, ss_cold and ff_hot with fewer window points all went through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window points
+     - Time points in 1 ms (tt, ss_cold, ff_hot)
+     - CPU (s)
+   * - every 0.2 us
+     - 8,776, 8,717, 8,785
+     - 305, 356, 309
+   * - every 0.3 us
+     - 7,433, 7,432, 7,454
+     - 279, 346, 273
+
+The fixture now places its window points every 0.2 us. The 0.3 us spacing also went through, and the closer one keeps a margin. With the 1 MHz bounce the same deck took 908 s for 0.45 ms at tt (25,419 time points), about 2,000 s for each millisecond, because every 20 ns edge of the bounce is two breakpoints.
+
+The larger saving is in the length of the runs. Every bench that reads a settled output now takes the means over whole periods from 0.75 ms and extrapolates them to the final value (settled outputs from short runs, below). The substrate bench starts its bounce at 0.7 ms, 50 us before the first of its five windows, so each bounced run settles as one exponential from there, as the quiet run does, and its quiet run has no bounce breakpoints at all. The two bounce phases are two benches (substrate and substrate_late), each with its own quiet run, so they run side by side. The start-up bench ends at 3 ms and carries the output on as one exponential, at the rate of its last periods, where it is still outside 1% at the end.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated per corner (ms)
-     - Corners or runs
+     - Simulated per corner (ms), before
+     - Now
    * - function
      - 7.8
-     - 3
+     - 3.15
    * - function_offset
      - 2.9
-     - 3
+     - 2.9
    * - substrate
-     - 6.3
-     - 3
+     - 6.3, two runs with bounce
+     - 2.5, 0.55 ms of bounce
+   * - substrate_late
+     - in substrate
+     - 2.5, 0.55 ms of bounce
    * - supply_step
      - 6.0
-     - 3
+     - 2.1
    * - startup
      - 8.0
-     - 3
-   * - current
+     - 3.0
+   * - current (tt)
      - 1.0
-     - tt
-   * - offset
-     - 2.6
-     - 20 samples at tt
-   * - gain_trim
-     - 4.35
-     - 12 points
+     - 1.0
+   * - offset (20 samples at tt)
+     - 2.6 each
+     - 1.05 each
 
-At 400 s per millisecond the benches in CI come to about 145 ms, about 16 CPU-hours, so a CI run takes about two hours on 8 cores against the 30 minutes aimed at. The CI run of commit a4844f6 showed that this is optimistic for the decks behind the electrodes and with bounce. Each offset sample (2.6 ms) took about 30 minutes with 8 to 11 runs on the 8 cores, and the substrate bench's quiet run (2.1 ms, no bounce yet) took about 65 minutes at tt, so its two runs with 1 MHz bounce, whose 20 ns edges are breakpoints as well, cannot finish inside the bench's 150 minutes. The study decks of the n-well tie, on the core's schematic, took about 55 minutes for the same quiet run, and were stopped there to leave the cores to CI. The trimmed-gain bench would add 52 ms, about 6 CPU-hours, so it runs outside CI as `make gain-trim`, and function_offset keeps the gain between 15 and 25 mV at every corner in CI. A first try of `make gain-trim` beside CI, at the lowest priority, timed out at every point after 30 minutes, so its limit is now 90 minutes.
+The shortened benches give the figures of the long ones (signoff sim of each changed bench, extracted core). The function bench gives 19.991, 19.994 and 19.951 V/V at tt, ss_cold and ff_hot, and a common-mode shift of 18.74, 4.78 and 11.62 mV. The start-up bench gives 1.697, 2.098 and 1.372 ms, against 1.697, 2.099 and 1.373 ms from 8 ms runs. Its post script first rejected the ff_hot run, whose last three periods were settled within 2 uV and so formed no geometric sequence, so steps under 10 uV are now taken as ripple. The supply step gives 1.84, -1.47 and -16.15 uV. The substrate deck with both phases in one run, the bounce then starting at 0.55 ms, gave -10.32 uV (edges on the clk edges) and -2.66 uV (250 ns later) at tt, and took 54 minutes for its three runs.
 
-The cost is set mostly by the fixture's time points in the window where the blanking timer's slow stages move: 84 breakpoints after each clk edge, each followed by a few short steps, against 13 in the first fixture. Holding these stages without so many breakpoints, or making the stages themselves safe for a long step, is the open item that decides whether CI can hold every row (signoff/pending, bench_cost). The offset row runs its 20 samples at tt alone, as the row asks.
+In signoff sim runs at tt with 7 to 8 runs sharing the 8 cores, the function bench took 1,149 s, supply_step 801 s, current 370 s and one offset sample about 395 s, about 370 s of wall time for each simulated millisecond. The trimmed-gain bench would add about 52 ms, so it stays outside CI as `make gain-trim`, and function_offset keeps the gain between 15 and 25 mV at every corner in CI.
 
-The offset bench reads behind the electrodes, whose 51 kohm and 47 nF settle with 2.4 ms. The input current that the chopper draws leaves a drop across them that still moves during the reading, so the bench adds the drop's remaining change, its slope over the reading times the time constant, to the offset it reads. In two samples at tt this term was under 0.08 uV.
+The offset bench reads behind the electrodes, whose 51 kohm and 47 nF settle with 2.4 ms. The input current that the chopper draws leaves a drop across them that still moves during the reading, so the bench adds the drop's remaining change, its slope over the reading times the time constant, to the offset it reads. Under mismatch the output starts from the OTA's own offset, about 4 mV at the output, and settles towards a few uV, so the extrapolation of three periods carries an error of the order of 1 uV at the input. The first three samples at tt read 0.14, 0.49 and 0.44 uV from 1.05 ms runs (signoff sim with three samples), against 0.28, -0.43 and -0.89 uV from the 2.6 ms runs of the CI run of commit a4844f6, whose last windows still held about 0.5 uV of the same transient. Against the row's 20 uV this is accepted, and the row prints every sample.
 
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
@@ -204,9 +243,11 @@ The first cut held phase 1 by stopping the clock and passing node voltages as no
 Settled outputs from short runs
 -------------------------------
 
-Once chopping starts at 0.6 ms, the output low-pass settles as one exponential, about 0.65 per period at tt, so a 2.6 ms run still reads the output about 0.07% short. The benches that read a gain from short runs (function_offset, gain_trim) take the means over three whole periods and extrapolate them to their final value with Aitken's formula (cliset.measure.settled_value), which is exact for a geometric sequence. Each run reads one sign from 0.75 to 1.05 ms, then the fixture's source turns to the other sign at 1.075 ms, 25 us after a clk edge, and the run reads three more periods up to 1.45 ms. One run then replaces two of 2.6 ms.
+Once chopping starts at 0.6 ms, the output low-pass settles as one exponential, about 0.65 per period at tt, so a 2.6 ms run still reads the output about 0.07% short. Every bench that reads a settled output takes the means over whole periods from 0.75 ms and extrapolates them to their final value (cliset.measure.settled_series). The ratio is fitted to every step between windows, and the final value is the last mean plus its last step carried on as a geometric series, which for three windows is Aitken's formula and is exact for a geometric sequence. Where every step lies within a given ripple, as for an offset of a few nV, the last mean is taken. The function, offset and supply-step benches read three periods, and the substrate benches read five, as their row asks. The function_offset run reads one sign from 0.75 to 1.05 ms, then the fixture's source turns to the other sign at 1.075 ms, 25 us after a clk edge, and the run reads three more periods up to 1.45 ms.
 
-On the +25 mV run of the function bench at tt (signoff sim on commit 03fc5c5), the periods from 0.65, 0.75, 0.85, 0.95 and 1.05 ms all extrapolate to 0.49938 V, against 0.49901 V read at 2.1 to 2.6 ms and 0.49925 V in the last period. The function_offset run at tt then gave 0.49938 V for +25 mV and 19.973 and 19.978 V/V. The function bench keeps its long runs and also prints gain_settled from three periods of its own runs, so every CI run compares the two methods at every corner.
+On the +25 mV run of the function bench at tt (signoff sim on commit 03fc5c5), the periods from 0.65, 0.75, 0.85, 0.95 and 1.05 ms all extrapolate to 0.49938 V, against 0.49901 V read at 2.1 to 2.6 ms and 0.49925 V in the last period. In the CI run of commit a4844f6 the function bench still had its 2.6 ms runs and printed both readings: 19.974, 19.887 and 19.949 V/V from the long runs and 19.991, 19.951 and 19.995 V/V extrapolated from three periods, at tt, ss_cold and ff_hot, so the two methods agreed to 0.09 to 0.32%, against a row of +-4.5%. The function bench now reads its gain and its common mode from 1.05 ms runs. At tt it gives 19.991 V/V and a common-mode shift of 18.74 mV, against 18.57 mV from the long runs (signoff sim of the changed deck).
+
+The supply step now comes at 0.65 ms, 50 us after chopping starts, and the three periods from 0.75 ms are read in the steady and the stepped run. The fast transients of the step are over within tens of us, so both runs settle as one exponential from there. At tt the shift is 1.84 uV (signoff sim of the changed deck), against 3.31 uV read 1.0 to 1.5 ms after a step at 1.5 ms in the CI run of commit a4844f6. Neither reading waits for the regulated pseudo-resistors, whose time constant is longer than either run.
 
 Supply step at ff_hot
 ---------------------
@@ -400,4 +441,4 @@ With the rebuilt blanking timer in the deck, held by the clock at its low level,
 Planted circuit fault after the core was drawn
 ----------------------------------------------
 
-The planted bias-mirror fault doubles a mirror in the OTA's schematic. Since the core is listed with its layout, every whole-amplifier bench simulates the core as extracted from the layout script, so the patch no longer reaches the simulated netlist. In the CI run of commit a4844f6 the supply current did not move under the fault and the faults check failed. The fault must be planted where the simulated netlist comes from, in the layout script or in a block that is still simulated from its schematic. That is open (signoff/pending).
+The planted bias-mirror fault doubles a mirror in the OTA's schematic. Since the core is listed with its layout, every whole-amplifier bench simulates the core as extracted from the layout script, so the patch no longer reaches the simulated netlist. In the CI run of commit a4844f6 the supply current did not move under the fault and the faults check failed. That fault stays in the configuration as a listed miss (signoff/pending). A second circuit fault is planted in a block that is still simulated from its schematic: the timer capacitor C1 of the blank cell typed as 12.5 x 12.5 um in place of 25 x 25 um. It is aimed at the short blank_delay bench, where it gives a window of 4.09 to 4.44 us at tt against the row's 8 us minimum (signoff sim of a patched copy).

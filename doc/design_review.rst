@@ -134,7 +134,7 @@ One reviewer read the specification and the changed plan and worked cases agains
      - gain_trim repeats its code runs at each of its 12 points, 72 to 180 CPU-minutes.
      - Fails CI time
      - Each gain reading is one 1.45 ms run from reset with the low-pass starting at the common mode, reading both signs and extrapolating three whole periods of each to the settled output (design notes, settled outputs from short runs).
-     - gain_settled beside gain in the function bench; tests/test_measure.py; CI run time printed by .ci/run. With the extracted core the 12 points cost about 6 CPU-hours, so they run outside CI as make gain-trim (design notes, bench cost), and signoff/pending keeps gain_trimmed open
+     - The function bench now reads its gain the same way from three runs of 1.05 ms, after its long runs had agreed with the extrapolation to 0.09 to 0.32% at the three corners (design notes, settled outputs from short runs); tests/test_measure.py; CI run time printed by .ci/run. With the extracted core the 12 points cost about 6 CPU-hours, so they run outside CI as make gain-trim (design notes, bench cost), and signoff/pending keeps gain_trimmed open
    * - R15
      - A deck that keeps the larger signed value of two bounce phases prints +30 uV where the other phase gave -270 uV.
      - Hides a failing phase

@@ -19,7 +19,7 @@ BENCH = """
 name = "{name}"
 deck = "benches/{name}.sp"
 minutes = 150
-post = "python3 benches/shift.py out_quiet out_early out_late"
+post = "python3 benches/shift.py 5 out_quiet out_early out_late"
 """
 
 

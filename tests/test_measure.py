@@ -151,3 +151,82 @@ def test_settled_outputs_from_a_log():
         measure.settled_outputs(log.replace("out_plus_w2", "out_pluz_w2"), ["out_plus"])
     with pytest.raises(spice.SimulationError, match="not a number"):
         measure.settled_outputs(log.replace("= 0.7", "= garbled"), ["out_plus"])
+
+
+def test_settled_series_of_five_windows():
+    # Window means of 1 - 0.5 * 0.6**k settle to 1, rising and falling, in both signs
+    rising = [1 - 0.5 * 0.6 ** k for k in range(5)]
+    assert measure.settled_series(rising) == pytest.approx(1.0, rel=1e-12)
+    assert measure.settled_series([2 - v for v in rising]) == pytest.approx(1.0, rel=1e-12)
+    assert measure.settled_series([-v for v in rising]) == pytest.approx(-1.0, rel=1e-12)
+    # A ratio of 0.3 against 0.6 is not confused
+    fast = [1 - 0.5 * 0.3 ** k for k in range(5)]
+    assert measure.settled_series(fast) == pytest.approx(1.0, rel=1e-12)
+    assert measure.settled_series(rising[:3]) == measure.settled_value(*rising[:3])
+
+
+def test_settled_series_rejects_short_and_garbled_input():
+    with pytest.raises(ValueError, match="three"):
+        measure.settled_series([0.5, 0.7])
+    with pytest.raises(ValueError, match="finite"):
+        measure.settled_series([0.5, 0.7, float("inf"), 0.9])
+    with pytest.raises(ValueError, match="settling"):
+        measure.settled_series([1.0, 2.0, 4.0, 8.0, 16.0])
+
+
+def test_settled_outputs_of_five_windows():
+    log = "".join(f"out_quiet_w{k + 1} = {1 - 0.5 * 0.6 ** k}\n" for k in range(5))
+    assert measure.settled_outputs(log, ["out_quiet"], 5)["out_quiet"] == pytest.approx(1.0)
+    with pytest.raises(spice.SimulationError, match="no value"):
+        measure.settled_outputs(log.replace("out_quiet_w5", "out_quiet_w6"), ["out_quiet"], 5)
+
+
+def test_electrode_rest_in_both_directions():
+    # A drop rising 1 uV over 0.2 ms with 2.4 ms left to settle still takes 12 uV off the input
+    assert measure.electrode_rest_uv(0.0, 1e-6, 0.2e-3, 2.4e-3) == pytest.approx(-12.0)
+    assert measure.electrode_rest_uv(1e-6, 0.0, 0.2e-3, 2.4e-3) == pytest.approx(12.0)
+    assert measure.electrode_rest_uv(-3e-6, -1e-6, 0.2e-3, 1.2e-3) == pytest.approx(-12.0)
+    with pytest.raises(ValueError, match="positive"):
+        measure.electrode_rest_uv(0.0, 1e-6, 0.0, 2.4e-3)
+    with pytest.raises(ValueError, match="finite"):
+        measure.electrode_rest_uv(0.0, "1e-6", 0.2e-3, 2.4e-3)
+
+
+def test_settle_time_carried_past_the_run():
+    time = [k * 1e-5 for k in range(301)]
+    tau = 0.5e-3
+    value = [1 - math.exp(-t / tau) for t in time]
+    # Inside the run the last time outside 1% is returned as read
+    inside = measure.settle_time_extrapolated(time, value, 1.0, 0.01, tau)
+    assert inside == pytest.approx(tau * math.log(100), abs=1e-5)
+    # Past the run the exponential is carried on to the band
+    outside = measure.settle_time_extrapolated(time, value, 1.0, 0.001, tau)
+    assert outside == pytest.approx(tau * math.log(1000), rel=1e-9)
+    assert outside > time[-1]
+    with pytest.raises(ValueError, match="positive"):
+        measure.settle_time_extrapolated(time, value, 1.0, 0.01, 0.0)
+
+
+def test_gain_and_common_mode_shift():
+    assert measure.gain_between(0.1, -0.1, 0.01) == pytest.approx(20.0)
+    assert measure.gain_between(-0.1, 0.1, 0.01) == pytest.approx(-20.0)
+    assert measure.gain_between(0.1, 0.05, 0.005) == pytest.approx(10.0)
+    with pytest.raises(ValueError, match="differ"):
+        measure.gain_between(0.1, -0.1, 0)
+    with pytest.raises(ValueError, match="finite"):
+        measure.gain_between(float("nan"), -0.1, 0.01)
+    assert measure.common_mode_shift_mv(0.52, 0.50, 0.51) == pytest.approx(15.0)
+    assert measure.common_mode_shift_mv(0.50, 0.52, 0.51) == pytest.approx(-15.0)
+    with pytest.raises(ValueError, match="finite"):
+        measure.common_mode_shift_mv(None, 0.5, 0.5)
+
+
+def test_settled_series_within_its_ripple():
+    # Steps within the floor are ripple, and the last mean stands
+    assert measure.settled_series([4.53e-8, 4.61e-8, 3.99e-8], floor=2e-6) == 3.99e-8
+    assert measure.settled_series([-4.53e-8, -4.61e-8, -3.99e-8], floor=2e-6) == -3.99e-8
+    with pytest.raises(ValueError, match="settling"):
+        measure.settled_series([4.53e-8, 4.61e-8, 3.99e-8])
+    # A step larger than the floor is still judged
+    with pytest.raises(ValueError, match="settling"):
+        measure.settled_series([0.0, 3e-6, 0.0], floor=2e-6)
