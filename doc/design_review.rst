@@ -138,8 +138,8 @@ One reviewer read the specification and the changed plan and worked cases agains
    * - R15
      - A deck that keeps the larger signed value of two bounce phases prints +30 uV where the other phase gave -270 uV.
      - Hides a failing phase
-     - The worse phase is chosen by magnitude in benches/shift.py through cliset.measure.worst, which has tests in both orders and signs.
-     - tests/test_measure.py
+     - Each phase is now a bench and a row of its own (substrate and substrate_late), so neither can hide the other. benches/shift.py still keeps the larger shift by magnitude through cliset.measure.worst where one deck runs both phases (the n-well tie study decks).
+     - substrate and substrate_late rows; tests/test_measure.py
 
 Review of the blanking timer and the common-mode reference
 ----------------------------------------------------------
