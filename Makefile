@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := chop_in capnet ota cmfb core chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists logic layout test pytest signoff demo blocks crossings well-tie gain-trim clean
+.PHONY: all netlists logic layout test pytest signoff demo function-plot blocks crossings well-tie gain-trim clean
 
 all: netlists logic layout
 
@@ -52,7 +52,13 @@ signoff: all
 # Run the whole amplifier at typical and plot its output
 demo: all
 	signoff sim signoff/cliset.toml function --corner tt --out $(BUILD)/demo
-	$(PYTHON) scripts/plot_function.py $(BUILD)/demo/spec/function/tt doc/function_tt.png
+	$(PYTHON) scripts/plot_function.py $(BUILD)/demo/spec/function/tt $(BUILD)/demo/function_tt.png
+
+# Write the committed output plot from a named function run, for example
+# make function-plot RUN=build/signoff/cliset/spec/function/tt
+function-plot:
+	@test -n "$(RUN)" || { echo "name the function run folder with RUN=..."; exit 1; }
+	$(PYTHON) scripts/plot_function.py $(RUN) doc/function_tt.png
 
 # Run every block testbench at tt with plain ngspice
 blocks: all

@@ -11,5 +11,8 @@ tran 0.25u 1.0m 0 1u
 meas tran supply avg i(vsupply) from=0.6m to=1.0m
 let idd_ua = -supply * 1e6
 print idd_ua
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -25,8 +25,8 @@ rclk clk_source clk 1k
 * switching cascade can end in NaN, and ngspice retries from that NaN (design
 * notes, solver settings). Ten points hold the step under 0.5 ns from 6 to
 * 26 ns into each clk edge and into the release of rst_n, where the receiver
-* and the flops switch. The others hold it under 0.2 us from 6.8 to 15.2 us
-* after each edge, where the blanking timer's slow stages move at every corner.
+* and the flops switch. Nothing switches fast between the edges, so no other
+* time points are needed.
 vmark0 mark0 0 pulse(0 1m {50u+6n} 0.5n 0.5n 0.5n 50u)
 rmark0 mark0 0 1k
 vmark1 mark1 0 pulse(0 1m {50u+8n} 0.5n 0.5n 0.5n 50u)
@@ -47,28 +47,6 @@ vmark8 mark8 0 pulse(0 1m {50u+22n} 0.5n 0.5n 0.5n 50u)
 rmark8 mark8 0 1k
 vmark9 mark9 0 pulse(0 1m {50u+24n} 0.5n 0.5n 0.5n 50u)
 rmark9 mark9 0 1k
-vwin0 win0 0 pulse(0 1m {50u+6.8u} 0.2u 0.2u 0.2u 50u)
-rwin0 win0 0 1k
-vwin1 win1 0 pulse(0 1m {50u+7.6u} 0.2u 0.2u 0.2u 50u)
-rwin1 win1 0 1k
-vwin2 win2 0 pulse(0 1m {50u+8.4u} 0.2u 0.2u 0.2u 50u)
-rwin2 win2 0 1k
-vwin3 win3 0 pulse(0 1m {50u+9.2u} 0.2u 0.2u 0.2u 50u)
-rwin3 win3 0 1k
-vwin4 win4 0 pulse(0 1m {50u+10.0u} 0.2u 0.2u 0.2u 50u)
-rwin4 win4 0 1k
-vwin5 win5 0 pulse(0 1m {50u+10.8u} 0.2u 0.2u 0.2u 50u)
-rwin5 win5 0 1k
-vwin6 win6 0 pulse(0 1m {50u+11.6u} 0.2u 0.2u 0.2u 50u)
-rwin6 win6 0 1k
-vwin7 win7 0 pulse(0 1m {50u+12.4u} 0.2u 0.2u 0.2u 50u)
-rwin7 win7 0 1k
-vwin8 win8 0 pulse(0 1m {50u+13.2u} 0.2u 0.2u 0.2u 50u)
-rwin8 win8 0 1k
-vwin9 win9 0 pulse(0 1m {50u+14.0u} 0.2u 0.2u 0.2u 50u)
-rwin9 win9 0 1k
-vwin10 win10 0 pulse(0 1m {50u+14.8u} 0.2u 0.2u 0.2u 50u)
-rwin10 win10 0 1k
 vrelease0 release0 0 pulse(0 1m {75u+6n} 0.5n 0.5n 0.5n 1)
 rrelease0 release0 0 1k
 vrelease1 release1 0 pulse(0 1m {75u+8n} 0.5n 0.5n 0.5n 1)

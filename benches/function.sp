@@ -12,6 +12,7 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 alterparam signal=5m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2-v(vss)
 let iin = i(vsignalp)
@@ -25,6 +26,7 @@ meas tran in_plus avg iin from=0.75m to=1.05m
 alterparam signal=-5m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2-v(vss)
 let iin = i(vsignalp)
@@ -38,6 +40,7 @@ meas tran in_minus avg iin from=0.75m to=1.05m
 alterparam signal=25m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2-v(vss)
 meas tran cm_plus25_w1 avg vcm from=0.75m to=0.85m
@@ -51,5 +54,8 @@ wrdata function.dat vdiff vcm
 * Each transient keeps its measures in its own plot, tran1 to tran3 in run order.
 let input_resistance_mohm = abs(10m / (tran1.in_plus - tran2.in_minus)) / 1e6
 print input_resistance_mohm
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -7,10 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cliset.measure import common_mode_shift_mv, gain_between, settled_outputs  # noqa: E402
+from cliset.measure import common_mode_shift_mv, cpu_s_per_ms, gain_between, settled_outputs  # noqa: E402
 from cliset.spice import printed  # noqa: E402
 
 ELECTRODE_MOHM = 2 * 51e3 / 1e6
+RUNS = 3
+RUN_MS = 1.05
 
 # Settle every output that the deck printed as window means
 log = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
@@ -27,3 +29,6 @@ print(f"cm_shift_mv = {common_mode_shift_mv(settled['cm_plus25'], settled['cm_pl
 # Carry the gain behind the electrodes from the input resistance
 resistance = printed(log, "input_resistance_mohm")
 print(f"gain_electrode = {gain * resistance / (resistance + ELECTRODE_MOHM):.6g}")
+
+# Report the cost of a simulated millisecond
+print(f"cpu_s_per_ms = {cpu_s_per_ms(log, RUNS, RUN_MS):.4g}")

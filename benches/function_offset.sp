@@ -34,5 +34,8 @@ meas tran out_plus25_w3 avg vdiff from=0.95m to=1.05m
 meas tran out_minus25_w1 avg vdiff from=1.15m to=1.25m
 meas tran out_minus25_w2 avg vdiff from=1.25m to=1.35m
 meas tran out_minus25_w3 avg vdiff from=1.35m to=1.45m
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

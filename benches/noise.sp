@@ -5,9 +5,9 @@
 
 * amplifier held in phase 1 by tie cells, clock low
 xhold p1 p1b p2 p2b q1 q1b q2 q2b rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss phase_one
-xblank clk pass passb ibias vdd vss blank
+xblank clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
 xamp inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass passb ibias vdd vss amplifier
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass_rise pass_fall passb_rise passb_fall ibias vdd vss amplifier
 
 * rhigh check, apart from the amplifier
 xsense sense 0 0 rhigh w=0.5u l=100u m=1 b=0
@@ -29,14 +29,14 @@ op
 let supply = v(vdd) - v(vss)
 let wrong = 0
 print v(p1)-v(vss) v(p1b)-v(vss) v(p2)-v(vss) v(p2b)-v(vss) v(q1)-v(vss) v(q1b)-v(vss) v(q2)-v(vss) v(q2b)-v(vss) v(rs)-v(vss) v(rsb)-v(vss)
-print v(tr4)-v(vss) v(tr3)-v(vss) v(tr0)-v(vss) v(trb4)-v(vss) v(trb0)-v(vss) v(pass)-v(vss) v(passb)-v(vss)
-foreach line p1 p2b q1 q2b pass rsb tr4 trb3 trb2 trb1 trb0
+print v(tr4)-v(vss) v(tr3)-v(vss) v(tr0)-v(vss) v(trb4)-v(vss) v(trb0)-v(vss) v(pass_rise)-v(vss) v(pass_fall)-v(vss) v(passb_rise)-v(vss) v(passb_fall)-v(vss)
+foreach line p1 p2b q1 q2b pass_fall passb_rise rsb tr4 trb3 trb2 trb1 trb0
   if v($line) - v(vss) < 0.95 * supply
     echo "switch line $line is low, where phase 1 holds it high"
     let wrong = wrong + 1
   end
 end
-foreach line p1b p2 q1b q2 passb rs tr3 tr2 tr1 tr0 trb4
+foreach line p1b p2 q1b q2 passb_fall pass_rise rs tr3 tr2 tr1 tr0 trb4
   if v($line) - v(vss) > 0.05 * supply
     echo "switch line $line is high, where phase 1 holds it low"
     let wrong = wrong + 1
@@ -72,5 +72,8 @@ noise v(plain) iplain lin 1 1k 1k
 let rhigh_ohm = op1.v(sense) / 1n
 let rhigh_noise_ratio = noise2.onoise_spectrum / noise3.onoise_spectrum / sqrt(rhigh_ohm / 1meg)
 print rhigh_noise_ratio
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -4,8 +4,8 @@
 * logic with the output chopper and its timer as the q lines' load
 xlogic clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen
-xblank clk pass passb ibias vdd vss blank
-xchopout oap oan outp outn q1 q1b q2 q2b pass passb vdd vss chop_out
+xblank clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
+xchopout oap oan outp outn q1 q1b q2 q2b pass_rise pass_fall passb_rise passb_fall vdd vss chop_out
 
 * bias diode as in the OTA, fed by the fixture's 1 uA
 xmbias ibias ibias vss vss sg13_lv_nmos w=4.8u l=8u ng=2 m=1 as=1.632p ad=0.912p ps=10.96u pd=5.56u
@@ -25,8 +25,10 @@ cwq1 q1 vss 20f
 cwq1b q1b vss 20f
 cwq2 q2 vss 20f
 cwq2b q2b vss 20f
-cwpass pass vss 20f
-cwpassb passb vss 20f
+cwpassr pass_rise vss 20f
+cwpassf pass_fall vss 20f
+cwpassbr passb_rise vss 20f
+cwpassbf passb_fall vss 20f
 cwrs rs vss 30f
 cwrsb rsb vss 30f
 
@@ -58,5 +60,8 @@ echo "gap_ns = $&p_gap_rise_ns"
 echo "gap_ns = $&p_gap_fall_ns"
 echo "gap_ns = $&q_gap_rise_ns"
 echo "gap_ns = $&q_gap_fall_ns"
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -20,5 +20,8 @@ meas tran vout_w3 avg vdiff from=0.95m to=1.05m
 let electrode = (v(sourcep)-v(inp)) - (v(sourcen)-v(inn))
 meas tran electrode_start avg electrode from=0.75m to=0.85m
 meas tran electrode_end avg electrode from=0.95m to=1.05m
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -7,10 +7,12 @@
 * The blanking lines are tied as well, because with the timer in place the
 * operating point at tt did not converge (design notes, loop bench operating point).
 xhold p1 p1b p2 p2b q1 q1b q2 q2b rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss phase_one
-xpass pass vdd vss sg13g2_tiehi
-xpassb passb vdd vss sg13g2_tielo
+xpassr pass_rise vdd vss sg13g2_tielo
+xpassf pass_fall vdd vss sg13g2_tiehi
+xpassbr passb_rise vdd vss sg13g2_tiehi
+xpassbf passb_fall vdd vss sg13g2_tielo
 xpath inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass passb vgp vgn oap oan vcmref vdd vss ibias signal_path
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass_rise pass_fall passb_rise passb_fall vgp vgn oap oan vcmref vdd vss ibias signal_path
 xota gatep gaten oap oan pairsrc pairsrc vcmp vcmn vbp ibias vdd vss ota
 xcmfb sensep sensen vcmref vcmp vcmn vbp ibias vdd vss cmfb
 
@@ -42,14 +44,14 @@ op
 * Print every switch line and check it against phase 1
 let supply = v(vdd) - v(vss)
 let wrong = 0
-print v(p1)-v(vss) v(p1b)-v(vss) v(p2)-v(vss) v(p2b)-v(vss) v(q1)-v(vss) v(q1b)-v(vss) v(q2)-v(vss) v(q2b)-v(vss) v(pass)-v(vss) v(passb)-v(vss) v(rs)-v(vss) v(rsb)-v(vss)
-foreach line p1 p2b q1 q2b pass rsb tr4 trb3 trb2 trb1 trb0
+print v(p1)-v(vss) v(p1b)-v(vss) v(p2)-v(vss) v(p2b)-v(vss) v(q1)-v(vss) v(q1b)-v(vss) v(q2)-v(vss) v(q2b)-v(vss) v(pass_rise)-v(vss) v(pass_fall)-v(vss) v(passb_rise)-v(vss) v(passb_fall)-v(vss) v(rs)-v(vss) v(rsb)-v(vss)
+foreach line p1 p2b q1 q2b pass_fall passb_rise rsb tr4 trb3 trb2 trb1 trb0
   if v($line) - v(vss) < 0.95 * supply
     echo "switch line $line is low, where phase 1 holds it high"
     let wrong = wrong + 1
   end
 end
-foreach line p1b p2 q1b q2 passb rs tr3 tr2 tr1 tr0 trb4
+foreach line p1b p2 q1b q2 passb_fall pass_rise rs tr3 tr2 tr1 tr0 trb4
   if v($line) - v(vss) > 0.05 * supply
     echo "switch line $line is high, where phase 1 holds it low"
     let wrong = wrong + 1
@@ -105,5 +107,8 @@ else
     print unity_dm_khz pm_dm_deg unity_cm_khz pm_cm_deg
   end
 end
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

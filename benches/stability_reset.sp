@@ -5,9 +5,9 @@
 
 * amplifier held in reset, differential loop opened at the OTA gates
 xhold p1 p1b p2 p2b q1 q1b q2 q2b rs rsb tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss reset_state
-xblank clk pass passb ibias vdd vss blank
+xblank clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
 xpath inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass passb vgp vgn oap oan vcmref vdd vss ibias signal_path
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass_rise pass_fall passb_rise passb_fall vgp vgn oap oan vcmref vdd vss ibias signal_path
 xcore gatep gaten oap oan vcmref ibias vdd vss core
 lgatep vgp gatep 1e9
 lgaten vgn gaten 1e9
@@ -22,14 +22,14 @@ op
 * Print every switch line and check it against reset
 let supply = v(vdd) - v(vss)
 let wrong = 0
-print v(p1)-v(vss) v(p1b)-v(vss) v(p2)-v(vss) v(p2b)-v(vss) v(q1)-v(vss) v(q1b)-v(vss) v(q2)-v(vss) v(q2b)-v(vss) v(pass)-v(vss) v(passb)-v(vss) v(rs)-v(vss) v(rsb)-v(vss)
-foreach line p1b p2b q1b q2b pass rs tr4 trb3 trb2 trb1 trb0
+print v(p1)-v(vss) v(p1b)-v(vss) v(p2)-v(vss) v(p2b)-v(vss) v(q1)-v(vss) v(q1b)-v(vss) v(q2)-v(vss) v(q2b)-v(vss) v(pass_rise)-v(vss) v(pass_fall)-v(vss) v(passb_rise)-v(vss) v(passb_fall)-v(vss) v(rs)-v(vss) v(rsb)-v(vss)
+foreach line p1b p2b q1b q2b pass_fall passb_rise rs tr4 trb3 trb2 trb1 trb0
   if v($line) - v(vss) < 0.95 * supply
     echo "switch line $line is low, where reset holds it high"
     let wrong = wrong + 1
   end
 end
-foreach line p1 p2 q1 q2 passb rsb tr3 tr2 tr1 tr0 trb4
+foreach line p1 p2 q1 q2 passb_fall pass_rise rsb tr3 tr2 tr1 tr0 trb4
   if v($line) - v(vss) > 0.05 * supply
     echo "switch line $line is high, where reset holds it low"
     let wrong = wrong + 1
@@ -51,5 +51,8 @@ if op1.wrong = 0
 else
   echo "no margin, because the switch lines are not in reset"
 end
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -23,5 +23,8 @@ let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vdiff
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

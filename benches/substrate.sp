@@ -34,5 +34,8 @@ meas tran out_early_w2 avg vdiff from=0.85m to=0.95m
 meas tran out_early_w3 avg vdiff from=0.95m to=1.05m
 meas tran out_early_w4 avg vdiff from=1.05m to=1.15m
 meas tran out_early_w5 avg vdiff from=1.15m to=1.25m
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -27,5 +27,8 @@ let vdiff = v(outp)-v(outn)
 meas tran out_stepped_w1 avg vdiff from=0.75m to=0.85m
 meas tran out_stepped_w2 avg vdiff from=0.85m to=0.95m
 meas tran out_stepped_w3 avg vdiff from=0.95m to=1.05m
+
+* Report the run time for the bench cost table
+rusage elapsed
 .endc
 .end

@@ -13,10 +13,12 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=q1}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=q1b}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=q2}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=q2b}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=pass}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=passb}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=pass_rise}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=pass_fall}
+C {ipin.sym} -400 400 0 0 {name=p13 lab=passb_rise}
+C {ipin.sym} -400 440 0 0 {name=p14 lab=passb_fall}
+C {iopin.sym} -400 480 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 520 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
 l=0.13u
 w=0.5u
@@ -221,14 +223,14 @@ C {lab_pin.sym} 2100 670 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {bottom plate, 0.05 fF/um2} 2140 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=D1
 model=cparasitic
-C=17.4f
+C=23.2f
 spiceprefix=X
 format="C@name @pinlist @C"}
 C {lab_pin.sym} 0 990 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 930 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {six switch PMOS wells on vdd, junction at 1.2 V} 40 1005 0 0 0.2 0.2 {}
+T {eight switch PMOS wells on vdd, junction at 1.2 V} 40 1005 0 0 0.2 0.2 {}
 T {Blanking switches} 0 1100 0 0 0.4 0.4 {}
-T {Gates rise slowly at the end of the blanking window, so Ron only needs to be small against 2.5 M.} 0 1140 0 0 0.2 0.2 {}
+T {Each output has one gate pair for the half period after a rising clk edge and one for the half period after a falling edge. The gates ramp slowly, so Ron only needs to be small against 2.5 M.} 0 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MN5
 l=0.13u
 w=0.5u
@@ -239,7 +241,7 @@ spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1250 0 1 {name=l101 sig_type=std_logic lab=ap}
-C {lab_pin.sym} -20 1280 0 0 {name=l102 sig_type=std_logic lab=pass}
+C {lab_pin.sym} -20 1280 0 0 {name=l102 sig_type=std_logic lab=pass_rise}
 C {lab_pin.sym} 20 1310 0 1 {name=l103 sig_type=std_logic lab=lpp}
 C {lab_pin.sym} 20 1280 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {as the chopper switches} 40 1325 0 0 0.2 0.2 {}
@@ -253,7 +255,7 @@ spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1250 0 1 {name=l105 sig_type=std_logic lab=lpp}
-C {lab_pin.sym} 400 1280 0 0 {name=l106 sig_type=std_logic lab=passb}
+C {lab_pin.sym} 400 1280 0 0 {name=l106 sig_type=std_logic lab=passb_rise}
 C {lab_pin.sym} 440 1310 0 1 {name=l107 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 440 1280 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {as the chopper switches} 460 1325 0 0 0.2 0.2 {}
@@ -267,7 +269,7 @@ spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 1250 0 1 {name=l109 sig_type=std_logic lab=an}
-C {lab_pin.sym} 820 1280 0 0 {name=l110 sig_type=std_logic lab=pass}
+C {lab_pin.sym} 820 1280 0 0 {name=l110 sig_type=std_logic lab=pass_rise}
 C {lab_pin.sym} 860 1310 0 1 {name=l111 sig_type=std_logic lab=lpn}
 C {lab_pin.sym} 860 1280 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {as the chopper switches} 880 1325 0 0 0.2 0.2 {}
@@ -281,7 +283,63 @@ spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 1250 0 1 {name=l113 sig_type=std_logic lab=lpn}
-C {lab_pin.sym} 1240 1280 0 0 {name=l114 sig_type=std_logic lab=passb}
+C {lab_pin.sym} 1240 1280 0 0 {name=l114 sig_type=std_logic lab=passb_rise}
 C {lab_pin.sym} 1280 1310 0 1 {name=l115 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1280 1280 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {as the chopper switches} 1300 1325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN7
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1570 0 1 {name=l201 sig_type=std_logic lab=ap}
+C {lab_pin.sym} -20 1600 0 0 {name=l202 sig_type=std_logic lab=pass_fall}
+C {lab_pin.sym} 20 1630 0 1 {name=l203 sig_type=std_logic lab=lpp}
+C {lab_pin.sym} 20 1600 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {as the chopper switches} 40 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=MP7
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1570 0 1 {name=l205 sig_type=std_logic lab=lpp}
+C {lab_pin.sym} 400 1600 0 0 {name=l206 sig_type=std_logic lab=passb_fall}
+C {lab_pin.sym} 440 1630 0 1 {name=l207 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 440 1600 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {as the chopper switches} 460 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MN8
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1570 0 1 {name=l209 sig_type=std_logic lab=an}
+C {lab_pin.sym} 820 1600 0 0 {name=l210 sig_type=std_logic lab=pass_fall}
+C {lab_pin.sym} 860 1630 0 1 {name=l211 sig_type=std_logic lab=lpn}
+C {lab_pin.sym} 860 1600 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {as the chopper switches} 880 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1600 0 0 {name=MP8
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 1570 0 1 {name=l213 sig_type=std_logic lab=lpn}
+C {lab_pin.sym} 1240 1600 0 0 {name=l214 sig_type=std_logic lab=passb_fall}
+C {lab_pin.sym} 1280 1630 0 1 {name=l215 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1280 1600 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {as the chopper switches} 1300 1645 0 0 0.2 0.2 {}

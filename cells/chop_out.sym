@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 180 100 180 {}
-L 4 -100 -20 -100 180 {}
-L 4 100 -20 100 180 {}
+L 4 -100 200 100 200 {}
+L 4 -100 -20 -100 200 {}
+L 4 100 -20 100 200 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=oap dir=in}
 L 4 -120 0 -100 0 {}
 T {oap} -95 -6 0 0 0.2 0.2 {}
@@ -36,17 +36,23 @@ T {q2} -95 74 0 0 0.2 0.2 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=q2b dir=in}
 L 4 -120 100 -100 100 {}
 T {q2b} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=pass dir=in}
+B 5 -122.5 117.5 -117.5 122.5 {name=pass_rise dir=in}
 L 4 -120 120 -100 120 {}
-T {pass} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=passb dir=in}
+T {pass_rise} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=pass_fall dir=in}
 L 4 -120 140 -100 140 {}
-T {passb} -95 134 0 0 0.2 0.2 {}
+T {pass_fall} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=passb_rise dir=in}
+L 4 -120 160 -100 160 {}
+T {passb_rise} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=passb_fall dir=in}
+L 4 -120 180 -100 180 {}
+T {passb_fall} -95 174 0 0 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=vdd dir=inout}
 L 4 100 40 120 40 {}
 T {vdd} 95 34 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=vss dir=inout}
 L 4 100 60 120 60 {}
 T {vss} 95 54 0 1 0.2 0.2 {}
-T {@symname} -40 185 0 0 0.25 0.25 {}
+T {@symname} -40 205 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -1,6 +1,7 @@
 """Waveform measures"""
 
 import bisect
+import re
 import math
 
 CHOPPER_PERIOD = 100e-6
@@ -169,3 +170,18 @@ def common_mode_shift_mv(full_swing, plus, minus):
     """Return, in mV, how far the output common mode at full swing lies from its mean at the two small levels."""
     _finite([full_swing, plus, minus], "common-mode levels")
     return (full_swing - (plus + minus) / 2) * 1e3
+
+
+ANALYSIS_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)", re.M)
+
+
+def cpu_s_per_ms(log, runs, simulated_ms):
+    """Return the CPU seconds per simulated millisecond from the transient analysis times that ngspice printed."""
+    times = ANALYSIS_TIME.findall(log)
+    if len(times) != runs:
+        raise ValueError(f"expected {runs} transient analysis times in the log, found {len(times)}")
+    seconds = [float(t) for t in times]
+    _finite(seconds, "analysis times")
+    if simulated_ms <= 0:
+        raise ValueError("the simulated time must be positive")
+    return sum(seconds) / (runs * simulated_ms)

@@ -21,13 +21,35 @@ signoff resolves the kit's device subcircuits by name and does not know cparasit
 Blanking timer
 --------------
 
-The output chopper is blanked by a transmission gate in each output of chop_out, placed between the chopper and rhigh. The blank cell drives the gates of these switches on two lines, pass (NMOS) and passb (PMOS). At each clk edge both lines are driven to the off level within 5 ns of the clock's half-supply crossing, through transistors gated by clk and by the timer's own clk inverter, so the switches open inside the time points that the bench fixture places at clk edges. When the timer's ramp has crossed, the lines return through unit current sources and slew at about 1 V/us. The q lines of chopgen follow p1 and p2 and switch only at clk edges.
+The output chopper is blanked by two gate pairs in each output of chop_out, placed between the chopper and rhigh. One pair conducts in the half period after a rising clk edge and the other in the half period after a falling edge, and the blank cell drives each gate on its own line (pass_rise and pass_fall for the NMOS, passb_rise and passb_fall for the PMOS). Each line is a 22 x 22 um MIM capacitor. While its half period lasts, a unit mirror of about 60 nA from ibias charges an NMOS line up from vss or discharges a PMOS line down from vdd, so the line ramps at about 0.08 V/us and the switch turns on where the ramp passes its threshold at the output level, about 11 us after the edge. In the other half period a clk-gated transistor holds the line at its off level, and at the edge it empties the line within a few ns, so the switches open inside the time points that the bench fixture places at clk edges. The q lines of chopgen follow p1 and p2 and switch only at clk edges.
 
-The ramp is unchanged from the first rebuild. C1 is charged and discharged from rail to rail by unit mirrors of one finger width (2 um PMOS and 1 um NMOS at L 4 and 8 um), fed by a 2.4/125 um NMOS on ibias and a sink diode of its own, so no switching node touches the OTA's bias gate. The ramp inverter (4 um channels, PMOS four times wider) trips near half the supply, so both edges lag by about C1 times half the supply over the current. Its output, sharp, carries C2 (54 fF), which holds it under 2 V/us. A second stage made of the ramp inverter's long devices between a unit source and a unit sink gives settled, the complement of sharp, slewing under 2 V/us into C3. Each gate line is a static complex gate of clk, its inverse, sharp and settled, with C4 or C5 on the output. The strong side of each gate conducts only through a clk-gated transistor, and the other side is starved by a unit source or sink, so no path switches fast at the ramp's crossing. After a rising edge pass returns on sharp and passb on settled, and after a falling edge the other way round, so the window ends on settled at both edges.
+The first rebuild of the timer kept a ramp, an inverter that detected its crossing and complex gates that drove the switch lines. A time step of up to 1 us that spanned the inverter's crossing ended in NaN (solver settings, below), so the bench fixture had to place a time point every 0.2 us from 6.8 to 15.2 us after every clk edge, which set about 40% of all time points. The present lines have no gain stage at all. Every node that moves between the edges is a linear ramp on a 0.7 pF capacitor fed by at most 60 nA, so a 1 us step moves it by under 0.1 V, and the fixture places no time point between the edges. The timer has 22 transistors in place of 36, and its window no longer depends on the supply through a trip point.
 
-No stage after the ramp is a minimum inverter or a kit gate, and no stage driven by the ramp is regenerative. C1 is 25 x 25 um, down from 26.7 um, because the two slow stages add 1.0 to 2.4 us to the window. The sizes were set in the block testbench, where a symmetric starved stage with short logic devices left settled between the rails until sharp was within a threshold of the rail, and the window after a rising edge at ff_hot reached 16.5 us. The ramp inverter's long devices fixed it.
+The window is measured by the blank_delay bench from the clock's half-supply crossing to the moment the blanking switch conducts again, read as the switch's own output (lpp) following its input (ap) within 10% of the difference across rhigh, that is with the switch resistance under about a tenth of rhigh's. This is the first line that turns the switch on, whichever kind it is. The bench holds the output chopper in phase 1 with tie cells and swaps the OTA outputs (0.5 and 0.4 V through 10 kohm) at each clk edge as the chopped signal does, so it reads the window during reset and runs for 320 us. The earlier bench took the later of the two gate lines at half supply, which could read up to 2.4 us late.
 
-The window is taken from the clock's half-supply crossing to the later of pass rising and passb falling through half supply. The blank_delay row holds it to 8 to 15 us after both edges at every corner, and the same bench prints the fastest slew of pass, passb, sharp and settled away from the clk edges (slew_v_per_us). The block testbench (benches/blocks/blank_tb.sp) gives these figures with the switches' gates and 20 fF of wire on each line (scripts/block_benches.py at each case on commit 95d7339). The window meets 8 to 15 us at tt, ss_cold and ff_hot, and misses at two crossings of the resistor and capacitor corners against the transistors: 7.6 us with bcs capacitors on ss transistors at 1.08 V, and 16.5 us with wcs capacitors on ff transistors at 1.32 V. The delay follows C1 times half the supply over the mirrored current, so these are its two ends. Those two cases are listed as open (crossings_blanking).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After rising edge (us)
+     - After falling edge (us)
+     - Fastest line slew (V/us)
+   * - tt, 1.2 V, 27 C
+     - 11.96
+     - 10.58
+     - 0.098
+   * - ss, 1.08 V, 0 C, wcs
+     - 11.67
+     - 10.36
+     - 0.100
+   * - ff, 1.32 V, 70 C, bcs
+     - 12.00
+     - 10.69
+     - 0.096
+
+These come from signoff sim of blank_delay at each corner on the rebuilt timer, before the commit that brings it in. The window after a rising edge is the longer one because the OTA output that the bench drives there is the higher one (0.5 V), which the NMOS reaches later. The block testbench (benches/blocks/blank_tb.sp) times each line to its turn-on level, 0.9 V for the NMOS lines and 0.3 V for the PMOS lines; it has not been run at the crossings since the rebuild, so the crossing figures of the first rebuild below no longer describe the cell.
+
+The first rebuild's figures, for the record (block testbench on commit 95d7339):
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +238,51 @@ The shortened benches give the figures of the long ones (signoff sim of each cha
 In signoff sim runs at tt with 7 to 8 runs sharing the 8 cores, the function bench took 1,149 s, supply_step 801 s, current 370 s and one offset sample about 395 s, about 370 s of wall time for each simulated millisecond. The trimmed-gain bench would add about 52 ms, so it stays outside CI as `make gain-trim`, and function_offset keeps the gain between 15 and 25 mV at every corner in CI.
 
 The offset bench reads behind the electrodes, whose 51 kohm and 47 nF settle with 2.4 ms. The input current that the chopper draws leaves a drop across them that still moves during the reading, so the bench adds the drop's remaining change, its slope over the reading times the time constant, to the offset it reads. Under mismatch the output starts from the OTA's own offset, about 4 mV at the output, and settles towards a few uV, so the extrapolation of three periods carries an error of the order of 1 uV at the input. The first three samples at tt read 0.14, 0.49 and 0.44 uV from 1.05 ms runs (signoff sim with three samples), against 0.28, -0.43 and -0.89 uV from the 2.6 ms runs of the CI run of commit a4844f6, whose last windows still held about 0.5 uV of the same transient. Against the row's 20 uV this is accepted, and the row prints every sample.
+
+Time points after the timer rebuild
+-----------------------------------
+
+Scratch runs of the supply-current deck, 1 ms at tt, each alone on one core, were taken from the deck that signoff sim wrote and changed one thing at a time (the decks are not kept). The time of each run is ngspice's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the committed bench of commit 9cce8c4
+     - Time points in 1 ms
+     - CPU (s)
+   * - none (edge points every 0.5 ns, window points every 0.2 us)
+     - 8,672
+     - 186
+   * - no time points at all
+     - stops 8.4 us after the clk edge at 200 us, in the timer
+     - 
+   * - no window points
+     - stops 8.6 us after the first clk edge, in the timer
+     - 
+   * - edge points as single corners 2 ns apart
+     - 5,998
+     - 148
+   * - rebuilt timer, no window points, edge points 2 ns apart
+     - stops 12 ns into the clk edge at 650 us
+     - 
+   * - rebuilt timer, no window points, edge points 1 ns apart
+     - 3,505
+     - 94
+   * - the same with edge points 0.5 ns apart
+     - 5,204
+     - 111
+   * - the same as the 1 ns case, core on its schematic
+     - 3,507
+     - 39
+   * - the same as the 1 ns case, the core's coupling capacitors left out (diagnosis only)
+     - 3,507
+     - 47
+
+Per edge, the old fixture cost about 216 time points over the logic's cascade and 189 over the timer's window, against 56 for the rest of each half period. With the timer rebuilt the window costs nothing. The edge points 1 ns apart went through the 1 ms run at tt, but in the function bench they stopped 6 to 10 ns into clk edges during reset at every corner (at 350.009 us at tt, 200.006 us at ss_cold, 400.01 and 600.01 us at ff_hot), where only the settling flops of chopgen switch, so the edge points are back at 0.5 ns. What remains is the extracted core. With the same time points the run costs 39 s with the core on its schematic and 94 s extracted, and leaving out only the extracted core's 1,557 coupling capacitors brings it to 47 s, so those capacitors cost about half of every step.
+
+Two cures for the core's share were tried and not kept. Merging each serpentine resistor's 50 um segments into one resistor, with each inner node's capacitance split between the chain's ends, removed 117 nodes and took the run to 85 s, but the reset operating point of the function bench at ss_cold with +25 mV then failed under gmin and source stepping, where the unmerged extraction converged at once. ngspice's KLU solver took the baseline run from 186 to 105 s, but it cannot run .noise, and one solver setting serves every bench.
+
+Reading the low-pass input while the blanking switch conducts was also tried for the function bench, because in steady state the low-pass output equals its mean. It was not settled: at tt the four half periods from 0.65 to 0.85 ms read 90.81, 92.48, 93.95 and 94.99 mV for +5 mV, a drift of 3% a period, and the same at ss_cold and ff_hot. The chopped-domain signal itself therefore still moves with a time constant of some hundreds of microseconds after reset, and the cause is not yet known. The function bench keeps its three windows of the low-pass output with the extrapolation.
 
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------

@@ -230,3 +230,19 @@ def test_settled_series_within_its_ripple():
     # A step larger than the floor is still judged
     with pytest.raises(ValueError, match="settling"):
         measure.settled_series([0.0, 3e-6, 0.0], floor=2e-6)
+
+
+LOG = "tran\nTransient analysis time = 30.5\nx\nTransient analysis time = 20.5 \n"
+
+
+def test_cpu_per_millisecond():
+    assert measure.cpu_s_per_ms(LOG, 2, 0.5) == pytest.approx(51.0)
+
+
+def test_cpu_per_millisecond_counts_runs():
+    with pytest.raises(ValueError):
+        measure.cpu_s_per_ms(LOG, 3, 0.5)
+    with pytest.raises(ValueError):
+        measure.cpu_s_per_ms("Transient analysis time = slow\n", 1, 1.0)
+    with pytest.raises(ValueError):
+        measure.cpu_s_per_ms(LOG, 2, 0.0)

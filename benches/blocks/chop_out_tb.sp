@@ -15,7 +15,7 @@ Vq2b q2b vss {vsup}
 * OTA outputs around 0.45 V
 Vop oap 0 dc 0.45 ac 0.5
 Von oan 0 dc 0.45 ac 0.5 180
-Xdut oap oan outp outn q1 q1b q2 q2b vdd vss vdd vss chop_out
+Xdut oap oan outp outn q1 q1b q2 q2b vdd vss vss vdd vdd vss chop_out
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 
@@ -24,21 +24,23 @@ Vop3 oap3 0 0.45
 Von3 oan3 0 0.45
 Voutp3 outp3 0 0.35
 Voutn3 outn3 0 0.35
-Xron oap3 oan3 outp3 outn3 vdd vss vss vdd vdd vss vdd vss chop_out
+Xron oap3 oan3 outp3 outn3 vdd vss vss vdd vdd vss vss vdd vdd vss chop_out
 
 * third copy blanked by the timer, 0.1 V across the resistor
 Ibias vdd ibias 1u
 XMbias ibias ibias vss vss sg13_lv_nmos w=4.8u l=8u ng=2 m=1 as=1.632p ad=0.912p ps=10.96u pd=5.56u
 Vclk clk_source vss pulse(0 {vsup} 20u 20n 20n 49.98u 100u)
 Rclk clk_source clk 1k
-Xtimer clk pass passb ibias vdd vss blank
-Cwpass pass vss 20f
-Cwpassb passb vss 20f
+Xtimer clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
+Cwpr pass_rise vss 20f
+Cwpf pass_fall vss 20f
+Cwpbr passb_rise vss 20f
+Cwpbf passb_fall vss 20f
 Vop4 oap4 0 0.45
 Von4 oan4 0 0.45
 Voutp4 outp4 0 0.35
 Voutn4 outn4 0 0.35
-Xblanked oap4 oan4 outp4 outn4 vdd vss vss vdd pass passb vdd vss chop_out
+Xblanked oap4 oan4 outp4 outn4 vdd vss vss vdd pass_rise pass_fall passb_rise passb_fall vdd vss chop_out
 
 .control
 set num_threads=1

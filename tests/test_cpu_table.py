@@ -1,0 +1,34 @@
+"""Tests for the bench cost table"""
+
+import importlib.util
+from pathlib import Path
+
+spec = importlib.util.spec_from_file_location("cpu_table", Path(__file__).resolve().parent.parent / "scripts" / "cpu_table.py")
+cpu_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cpu_table)
+
+
+def write(folder, bench, point, text):
+    path = folder / "spec" / bench / point
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_seconds_add_up_per_bench(tmp_path):
+    print("cpu_table: two benches, three runs")
+    write(tmp_path, "function", "tt", "x\nTotal elapsed time (seconds) = 120.5 \n")
+    write(tmp_path, "function", "ss_cold", "Total elapsed time (seconds) = 80 \n")
+    write(tmp_path, "noise", "tt", "Total elapsed time (seconds) = 3.25 \n")
+    table = cpu_table.bench_seconds(tmp_path)
+    assert table["function"] == (2, 200.5, 0)
+    assert table["noise"] == (1, 3.25, 0)
+
+
+def test_run_without_a_time_is_counted(tmp_path):
+    write(tmp_path, "startup", "tt", "doAnalyses: TRAN:  Timestep too small\n")
+    assert cpu_table.bench_seconds(tmp_path)["startup"] == (1, 0.0, 1)
+
+
+def test_empty_folder_fails(tmp_path, capsys):
+    assert cpu_table.main(["cpu_table.py", str(tmp_path)]) == 1
+    assert cpu_table.main(["cpu_table.py"]) == 2
