@@ -23,3 +23,13 @@ $(CHOPGEN_DIR)/chopgen.v: $(CHOPGEN_SOURCES)
 $(CHOPGEN_DIR)/chopgen.spice: $(CHOPGEN_DIR)/chopgen.v flow/netlist_spice.py $(CHOPGEN_SOURCES)
 	@echo "logic: writing $@"
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/netlist_spice.py $< $@
+
+.PHONY: logic-bench chopgen-flow
+
+# Run the Icarus testbench on the RTL and on the netlist
+logic-bench:
+	$(PYTHON) benches/logic/run_bench.py --build $(BUILD)/logic/bench
+
+# Place and route with the stock flow and time both corners
+chopgen-flow:
+	$(PYTHON) flow/chopgen_flow.py --work $(BUILD)/logic/flow
