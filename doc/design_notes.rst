@@ -442,3 +442,23 @@ Planted circuit fault after the core was drawn
 ----------------------------------------------
 
 The planted bias-mirror fault doubles a mirror in the OTA's schematic. Since the core is listed with its layout, every whole-amplifier bench simulates the core as extracted from the layout script, so the patch no longer reaches the simulated netlist. In the CI run of commit a4844f6 the supply current did not move under the fault and the faults check failed. That fault stays in the configuration as a listed miss (signoff/pending). A second circuit fault is planted in a block that is still simulated from its schematic: the timer capacitor C1 of the blank cell typed as 12.5 x 12.5 um in place of 25 x 25 um. It is aimed at the short blank_delay bench, where it gives a window of 4.09 to 4.44 us at tt against the row's 8 us minimum (signoff sim of a patched copy).
+
+Supplies of kept cells in the stock flow
+----------------------------------------
+
+chopgen's cells are marked dont_touch in the flow, so that the layout holds exactly the netlist that the analog benches simulate. In the first run the flow's global_connect then skipped every marked cell (ODB-0383), and the routed block had no cell on VDD or VSS while the router still reported no violation. flow/orfs/keep_netlist.tcl now connects the supplies before it marks the cells, and flow/chopgen_flow.py fails unless the routed block holds the netlist's 44 cells with every supply pin connected.
+
+Clock tree of the hand-placed inverters
+---------------------------------------
+
+The flops are clocked by clk_n and clk_buf, the outputs of two hand-placed inverters. The stock clock tree builder took clk_n as a clock net and tried to rewire the kept inverter u_clk_buf, which stopped the flow (ODB-0370). The tree builder is now given the clk net alone (CTS_ARGS), where it finds one sink and builds nothing, so the clock reaches the six flops through the inverters as drawn in the RTL. The routed hold slack at the fast corner with the 5% derate is 0.14 ns on the settling chain.
+
+Slow clock edges in the flow
+----------------------------
+
+The constraints give clk the benches' 20 ns edges. That is beyond the kit Liberty's 2.51 ns maximum transition, so the flow reports a slew violation on u_clk_inv/A and extrapolates that cell's delay. This is intended, because the input inverter squares up the clock for both phase gates and the run flop, and its real delay is simulated in ngspice. The violation is not a routing violation and is not part of any row.
+
+Zero-delay loop in the logic testbench
+--------------------------------------
+
+The kit's Verilog models have no delays, so a fault that gates both phases from the same clock line makes the non-overlap loop toggle without end inside one time step, and vvp never returns. The testbench counts the changes of the phase lines in each time step, and after 100 it records a failure, forces the lines low to break the loop, prints its counts and stops. Because the gates have no delay, the testbench cannot see the non-overlap gap or a missing interlock (a phase gate whose third input is tied high passes it). The nonoverlap row measures both on the transistors.

@@ -53,7 +53,7 @@ Figures from the CI run of commit a4844f6 (.ci/run in a fresh clone with ../shar
 
 The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. In the CI run of commit a4844f6 its gain at code 16 is 19.97 V/V at tt, and `doc/function_tt.png` shows that run's +25 mV transient (written by `scripts/plot_function.py` from the function bench's output file). The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by a switch in each output, driven on slow gate lines from the blanking timer, so no node switches fast away from the clock edges, and the function_offset runs at tt and ss_cold that stopped with the first timer went through (signoff sim on commit 532cf7e). Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge and where the timer's slow stages move, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
 
-Rows still open are listed with their reasons in `signoff/pending`. The benches cost far more than planned, about 370 s per simulated millisecond with the cores shared, because of the fixture's time points after each clock edge and the extracted core, so every bench reads its settled output from a few whole periods of a short run, and a CI run still takes over an hour (design notes, bench cost). The noise misses at ff_hot and the supply step misses at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The trimmed-gain bench runs outside CI for its cost. The Python model, the logic bench, the reset test, the chopper logic's flow and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
+Rows still open are listed with their reasons in `signoff/pending`. The benches cost far more than planned, about 370 s per simulated millisecond with the cores shared, because of the fixture's time points after each clock edge and the extracted core, so every bench reads its settled output from a few whole periods of a short run, and a CI run still takes over an hour (design notes, bench cost). The noise misses at ff_hot and the supply step misses at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The trimmed-gain bench runs outside CI for its cost. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
 
 ## Pins
 
@@ -87,7 +87,7 @@ Run the tests, which are the Python unit tests followed by `signoff run` on ever
 make test
 ```
 
-`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. `make crossings` runs them at the crossings of the ranges (ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and each end's transistors against the other end's resistors and capacitors), and the design notes record its figures. `make gain-trim` runs the trimmed-gain bench at its twelve points, which costs too much for CI. `make well-tie` runs the substrate bench on the schematic with the input pair's n-well on its source and on vdd, at tt, ss_cold and ff_hot, and prints both on one table. None of these targets is part of CI.
+`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. `make crossings` runs them at the crossings of the ranges (ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and each end's transistors against the other end's resistors and capacitors), and the design notes record its figures. `make gain-trim` runs the trimmed-gain bench at its twelve points, which costs too much for CI. `make well-tie` runs the substrate bench on the schematic with the input pair's n-well on its source and on vdd, at tt, ss_cold and ff_hot, and prints both on one table. None of these targets is part of CI. `make logic-bench` runs the Icarus testbench of chopgen on its RTL and on its netlist, and `make chopgen-flow` places and routes chopgen with the stock OpenROAD flow and times it at the slow and fast corners (signoff runs both in CI as the logic and flow benches).
 
 The benches in `benches/` are plain ngspice decks that include `benches/fixture.sp`, which holds the supplies, the substrate resistor, the clock, reset and trim sources, the tester or electrode sources and the output loads. A deck changes the fixture's parameters with `alterparam` and `reset`, so a shift is always the difference of two runs of one deck.
 
