@@ -51,9 +51,9 @@ Figures from the CI run of commit a4844f6 (.ci/run in a fresh clone with ../shar
 
 ## Status
 
-The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. In the CI run of commit a4844f6 its gain at code 16 is 19.97 V/V at tt, and `doc/function_tt.png` shows that run's +25 mV transient (written by `scripts/plot_function.py` from the function bench's output file). The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by a switch in each output, driven on slow gate lines from the blanking timer, so no node switches fast away from the clock edges, and the function_offset runs at tt and ss_cold that stopped with the first timer went through (signoff sim on commit 532cf7e). Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge and where the timer's slow stages move, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
+The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. In the CI run of commit a4844f6 its gain at code 16 is 19.97 V/V at tt, and `doc/function_tt.png` shows that run's +25 mV transient (written by `scripts/plot_function.py` from the function bench's output file). The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by two gate pairs in each output, driven by four gate lines that ramp on MIM capacitors from unit mirrors of ibias, so no node switches fast away from the clock edges and the bench fixture needs time points only at the clock edges. Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
 
-Rows still open are listed with their reasons in `signoff/pending`. The benches cost far more than planned, about 370 s per simulated millisecond with the cores shared, because of the fixture's time points after each clock edge and the extracted core, so every bench reads its settled output from a few whole periods of a short run, and a CI run still takes over an hour (design notes, bench cost). The noise misses at ff_hot and the supply step misses at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The trimmed-gain bench runs outside CI for its cost. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
+Rows still open are listed with their reasons in `signoff/pending`. The benches still cost more than planned, 123 to 154 CPU-s per simulated millisecond in the function bench (cpu_s_per_ms, signoff sim of the function bench at each corner), because the fixture's time points at each clock edge remain for the chopper logic's flops and the extracted core's coupling capacitors set half the cost of every step, so every bench reads its settled output from a few whole periods of a short run (design notes, time points after the timer rebuild). CI prints the time of every bench's runs from its own run. The noise misses at ff_hot and the supply step misses at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The trimmed-gain bench runs outside CI for its cost. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
 
 ## Pins
 
@@ -75,7 +75,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys, M
 
 ## Use
 
-Run the whole amplifier at typical and plot its output (written to `doc/function_tt.png`). Its three 1.05 ms runs take about 20 minutes on one core with the extracted core.
+Run the whole amplifier at typical and plot its output (written to `build/demo/function_tt.png`). Its three 1.05 ms runs take about 7 minutes on one core with the extracted core. The committed plot `doc/function_tt.png` is written from a named run by `make function-plot RUN=<run folder>`.
 
 ```
 make demo
