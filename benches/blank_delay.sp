@@ -69,6 +69,6 @@ echo "window_us = $&window_rise_us"
 echo "window_us = $&window_fall_us"
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

@@ -13,6 +13,6 @@ let idd_ua = -supply * 1e6
 print idd_ua
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

@@ -56,6 +56,6 @@ let input_resistance_mohm = abs(10m / (tran1.in_plus - tran2.in_minus)) / 1e6
 print input_resistance_mohm
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

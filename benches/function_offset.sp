@@ -36,6 +36,6 @@ meas tran out_minus25_w2 avg vdiff from=1.25m to=1.35m
 meas tran out_minus25_w3 avg vdiff from=1.35m to=1.45m
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

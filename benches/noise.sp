@@ -74,6 +74,6 @@ let rhigh_noise_ratio = noise2.onoise_spectrum / noise3.onoise_spectrum / sqrt(r
 print rhigh_noise_ratio
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

@@ -62,6 +62,6 @@ echo "gap_ns = $&q_gap_rise_ns"
 echo "gap_ns = $&q_gap_fall_ns"
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

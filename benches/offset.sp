@@ -22,6 +22,6 @@ meas tran electrode_start avg electrode from=0.75m to=0.85m
 meas tran electrode_end avg electrode from=0.95m to=1.05m
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

@@ -53,6 +53,6 @@ else
 end
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

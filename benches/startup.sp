@@ -25,6 +25,6 @@ set wr_vecnames
 wrdata startup.dat vdiff
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

@@ -37,6 +37,6 @@ meas tran out_late_w4 avg vdiff from=1.05m to=1.15m
 meas tran out_late_w5 avg vdiff from=1.15m to=1.25m
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

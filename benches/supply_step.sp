@@ -29,6 +29,6 @@ meas tran out_stepped_w2 avg vdiff from=0.85m to=0.95m
 meas tran out_stepped_w3 avg vdiff from=0.95m to=1.05m
 
 * Report the run time for the bench cost table
-rusage elapsed
+rusage totalcputime
 .endc
 .end

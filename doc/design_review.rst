@@ -243,8 +243,8 @@ After both were built, one reviewer read the specification, the changed plan and
    * - B6
      - The two gate lines return at different times and each output reconnects on the earlier line at ss_cold, so the window that counts is up to 2.4 us shorter than the one measured, which could give 5 to 9 uV with a supply step.
      - Weakens supply_step
-     - No change yet. blank_delay takes the later line.
-     - supply_step at every corner; open in signoff/pending (design_review_changes)
+     - The timer now drives each gate of each pair on its own ramped line, and blank_delay times the switch itself, from the clk edge until its output follows its input within 10%, so the first line that turns it on ends the window (design notes, blanking timer).
+     - blank_delay at every corner; supply_step at every corner
    * - B7
      - The q lines and the opening of the gate race at the clk edge.
      - Holds
