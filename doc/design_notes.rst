@@ -47,9 +47,53 @@ The window is measured by the blank_delay bench from the clock's half-supply cro
      - 10.69
      - 0.096
 
-These come from signoff sim of blank_delay at each corner on the rebuilt timer, before the commit that brings it in. The window after a rising edge is the longer one because the OTA output that the bench drives there is the higher one (0.5 V), which the NMOS reaches later. The block testbench (benches/blocks/blank_tb.sp) times each line to its turn-on level, 0.9 V for the NMOS lines and 0.3 V for the PMOS lines; it has not been run at the crossings since the rebuild, so the crossing figures of the first rebuild below no longer describe the cell.
+These come from signoff sim of blank_delay at each corner on the rebuilt timer, before the commit that brings it in. The window after a rising edge is the longer one because the OTA output that the bench drives there is the higher one (0.5 V), which the NMOS reaches later. The block testbenches ran at tt, ss_cold, ff_hot and the four crossings on the rebuilt timer (scripts/block_benches.py with blank_tb and chop_out_tb, before the commit that brings them in). blank_tb times each line to its turn-on level at the output common mode, 0.9 V for the NMOS lines and 0.3 V for the PMOS lines. chop_out_tb times the window as the switch sees it, from the clk edge until the current into the low-pass is back to 90% of its level, with 0.45 V on the OTA side and 0.35 V on the far side of rhigh. The window is compared with 8 closed-loop time constants, 1/(2 pi f) from the differential loop's unity-gain frequency in the core testbench of the same case (design notes, block testbenches at the crossings), which the rebuild does not change.
 
-The first rebuild's figures, for the record (block testbench on commit 95d7339):
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Line at its turn-on level (us)
+     - Window in chop_out_tb (us)
+     - 8 time constants (us)
+     - Timer current (uA)
+   * - tt
+     - 9.53
+     - 11.15
+     - 9.87
+     - 0.158
+   * - ss_cold
+     - 7.91
+     - 10.80
+     - 
+     - 0.184
+   * - ff_hot
+     - 11.50
+     - 11.12 to 11.13
+     - 
+     - 0.146
+   * - ss_cold_high
+     - 9.66
+     - 10.56
+     - 9.79
+     - 0.196
+   * - ff_hot_low
+     - 9.22
+     - 11.17
+     - 10.35
+     - 0.135
+   * - ss_cold_bcs
+     - 6.52
+     - 9.03
+     - 8.78
+     - 0.178
+   * - ff_hot_wcs
+     - 13.95
+     - 13.12 to 13.13
+     - 11.58
+     - 0.154
+
+The window lies within 8 to 15 us and beyond 8 time constants at every case where the core testbench gave the loop's unity-gain frequency, and the timer draws at most 0.2 uA against its 0.3 uA budget. The first rebuild missed 8 to 15 us at ss_cold_bcs (7.6 us) and ff_hot_wcs (16.5 us). The first rebuild's figures from the block testbench on commit 95d7339 were these.
 
 .. list-table::
    :header-rows: 1

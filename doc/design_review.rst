@@ -238,8 +238,8 @@ After both were built, one reviewer read the specification, the changed plan and
    * - B5
      - A window of 8 us is only 5.7 to 6.7 closed-loop time constants, and the window figures were not on record.
      - Weakens function
-     - The block testbench figures are now in the design notes (blanking timer). The window was compared with 8 time constants of the loop at the same case only for the first timer (design notes, block testbenches at the crossings), and the blank_delay row's 8 us floor was not raised.
-     - blank_delay at every corner; open in signoff/pending (crossings_blanking)
+     - The timer was rebuilt with ramped gate lines, and chop_out_tb's window is 9.03 to 13.13 us at tt, ss_cold, ff_hot and the four crossings, beyond 8 closed-loop time constants wherever the core testbench gave them (design notes, blanking timer). The blank_delay row's 8 us floor was not raised.
+     - blank_delay at every corner; block testbenches at the crossings
    * - B6
      - The two gate lines return at different times and each output reconnects on the earlier line at ss_cold, so the window that counts is up to 2.4 us shorter than the one measured, which could give 5 to 9 uV with a supply step.
      - Weakens supply_step
