@@ -328,6 +328,50 @@ Two cures for the core's share were tried and not kept. Merging each serpentine 
 
 Reading the low-pass input while the blanking switch conducts was also tried for the function bench, because in steady state the low-pass output equals its mean. It was not settled: at tt the four half periods from 0.65 to 0.85 ms read 90.81, 92.48, 93.95 and 94.99 mV for +5 mV, a drift of 3% a period, and the same at ss_cold and ff_hot. The chopped-domain signal itself therefore still moves with a time constant of some hundreds of microseconds after reset, and the cause is not yet known. The function bench keeps its three windows of the low-pass output with the extrapolation.
 
+Bench cost table
+----------------
+
+The table gives each CI bench's run time in the CI run of commit d135ecb on 8 cores, which took 3,606 s in all. Each ngspice run is single-threaded and signoff ran at most eight at once, so a run's time from the writing of its deck to the last line of its log is close to its CPU time. That run's decks printed no time of their own, so the times are taken from the files, and the benches now print ngspice's total run time for the table that .ci/run prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time (s)
+   * - offset
+     - 20
+     - 4,591
+   * - substrate
+     - 3
+     - 4,115
+   * - substrate_late
+     - 3
+     - about 4,300
+   * - function
+     - 3
+     - 2,313
+   * - startup
+     - 3
+     - 2,203
+   * - function_offset
+     - 3
+     - 2,126
+   * - supply_step
+     - 3
+     - 1,476
+   * - current
+     - 1
+     - 189
+   * - noise, nonoverlap, stability, stability_reset, blank_delay
+     - 15
+     - 194
+   * - total
+     - 54
+     - about 21,500
+
+This is about 1.8 times the budget of about 12,000 CPU-s, and on a 2-core machine the run would take about three hours. The substrate benches and the offset samples are the first to shorten, and the trimmed-gain bench (about 6,500 CPU-s at this cost) stays outside CI until they are.
+
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
 
