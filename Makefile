@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := chop_in capnet ota cmfb core chop_out blank
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists logic layout test pytest signoff demo function-plot blocks crossings well-tie gain-trim clean
+.PHONY: all netlists logic layout test pytest signoff demo function-plot blocks crossings well-tie gain-trim gain-offset views clean
 
 all: netlists logic layout
 
@@ -34,7 +34,7 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/markers.py
 
 include flow/logic.mk
 
-logic: $(BUILD)/chopgen/chopgen.spice
+logic: $(BUILD)/chopgen/chopgen.spice $(BUILD)/chopgen/chopgen_event.spice
 
 test: pytest signoff
 
@@ -66,11 +66,21 @@ blocks: all
 
 # Run the trimmed gain at its twelve points, three corners one after another
 gain-trim: all
-	@mkdir -p $(BUILD)/gain_trim
-	cat signoff/cliset.toml signoff/gain_trim.bench > $(BUILD)/gain_trim/cliset.toml
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(BUILD)/gain_trim/cliset.toml gain_trim --corner $$corner --out $(BUILD)/gain_trim/$$corner || exit 1; \
+	  signoff sim signoff/cliset.toml gain_trim --corner $$corner --out $(BUILD)/gain_trim/$$corner || exit 1; \
 	done
+
+# Run the gain between 15 and 25 mV of both signs at the twelve trim points
+gain-offset: all
+	@mkdir -p $(BUILD)/gain_offset
+	cat signoff/cliset.toml signoff/gain_offset.bench > $(BUILD)/gain_offset/cliset.toml
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim -j 2 $(BUILD)/gain_offset/cliset.toml gain_offset --corner $$corner --out $(BUILD)/gain_offset/$$corner || exit 1; \
+	done
+
+# Compare the logic's two views on gain, one offset sample and the supply step
+views: all
+	$(PYTHON) scripts/views.py $(BUILD)/views
 
 # Compare the input pair's n-well ties under substrate bounce, on the schematic
 well-tie: all

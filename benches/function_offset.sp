@@ -2,38 +2,64 @@
 .include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/edges_gates.sp
 
-xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
+xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset_event
 
 .control
-* Read both signs of each level in one run from reset
-* Chopping starts at 0.6 ms and the low-pass then settles as one exponential, so three
-* whole periods before the turn and three after it give each settled output
-* (benches/settled.py). The signal turns mid-phase, 25 us after a clk edge.
-alterparam turn=1.075m
+set wr_singlescale
+set wr_vecnames
+* Keep the default trtol with the event-driven flops in the deck
+set xtrtol=7
+
+* Read each level in its own run from reset
+* Chopping starts at 0.6 ms, and each level is read from the low-pass input at zero
+* load current over the whole half periods from 0.65 to 1.05 ms (benches/settled.py).
+* A run that turns from one sign to the other carries the load line twice as far, and
+* read 0.39% off a long run at -25 mV at ss_cold (design notes, load-line reading).
 alterparam signal=15m
-alterparam signal_after=-15m
 reset
-tran 0.25u 1.45m 0 1u
+tran 0.25u 1.05m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_plus15_w1 avg vdiff from=0.75m to=0.85m
-meas tran out_plus15_w2 avg vdiff from=0.85m to=0.95m
-meas tran out_plus15_w3 avg vdiff from=0.95m to=1.05m
-meas tran out_minus15_w1 avg vdiff from=1.15m to=1.25m
-meas tran out_minus15_w2 avg vdiff from=1.25m to=1.35m
-meas tran out_minus15_w3 avg vdiff from=1.35m to=1.45m
+let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
+let load = lp-vdiff
+let rise = v(xdut.pass_rise)-v(vss)
+let fall = v(xdut.pass_fall)-v(vss)
+let supply = v(vdd)-v(vss)
+wrdata lowpass_p15.dat lp load rise fall supply
+
+alterparam signal=-15m
+reset
+tran 0.25u 1.05m 0 1u
+let vdiff = v(outp)-v(outn)
+let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
+let load = lp-vdiff
+let rise = v(xdut.pass_rise)-v(vss)
+let fall = v(xdut.pass_fall)-v(vss)
+let supply = v(vdd)-v(vss)
+wrdata lowpass_m15.dat lp load rise fall supply
 
 alterparam signal=25m
-alterparam signal_after=-25m
 reset
-tran 0.25u 1.45m 0 1u
+tran 0.25u 1.05m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_plus25_w1 avg vdiff from=0.75m to=0.85m
-meas tran out_plus25_w2 avg vdiff from=0.85m to=0.95m
-meas tran out_plus25_w3 avg vdiff from=0.95m to=1.05m
-meas tran out_minus25_w1 avg vdiff from=1.15m to=1.25m
-meas tran out_minus25_w2 avg vdiff from=1.25m to=1.35m
-meas tran out_minus25_w3 avg vdiff from=1.35m to=1.45m
+let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
+let load = lp-vdiff
+let rise = v(xdut.pass_rise)-v(vss)
+let fall = v(xdut.pass_fall)-v(vss)
+let supply = v(vdd)-v(vss)
+wrdata lowpass_p25.dat lp load rise fall supply
+
+alterparam signal=-25m
+reset
+tran 0.25u 1.05m 0 1u
+let vdiff = v(outp)-v(outn)
+let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
+let load = lp-vdiff
+let rise = v(xdut.pass_rise)-v(vss)
+let fall = v(xdut.pass_fall)-v(vss)
+let supply = v(vdd)-v(vss)
+wrdata lowpass_m25.dat lp load rise fall supply
 
 * Report the run time for the bench cost table
 rusage totalcputime

@@ -1,5 +1,6 @@
 * Cliset non-overlap gap of the chopper phases
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/edges_flops.sp
 
 * logic with the output chopper and its timer as the q lines' load
 xlogic clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb

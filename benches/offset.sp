@@ -2,10 +2,14 @@
 .include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/edges_gates.sp
 
-xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
+xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset_event
 
 .control
+* Keep the default trtol with the event-driven flops in the deck
+set xtrtol=7
+
 * Read the output behind electrodes with no offset
 * Three whole periods from 0.75 ms give the settled output (benches/offset_figures.py),
 * and the electrode drop over the same periods carries it on to its settled value.

@@ -7,24 +7,31 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cliset.measure import input_shift_uv, settled_outputs, worst  # noqa: E402
+from cliset.measure import input_shift_uv, load_line_reach, lowpass_reading, worst  # noqa: E402
+from cliset.spice import read_table  # noqa: E402
 
 GAIN = 20.0
+READ_FROM = 0.75e-3
+READ_TO = 1.05e-3
 
-# Settle each run's output from the window means that the deck printed
-if len(sys.argv) < 4:
-    raise SystemExit("usage: shift.py WINDOWS QUIET DISTURBED ...")
-windows = int(sys.argv[1])
-log = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
-settled = settled_outputs(log, sys.argv[2:], windows)
-quiet = settled[sys.argv[2]]
-print(f"{sys.argv[2]} = {quiet:.6g}")
+if len(sys.argv) < 3:
+    raise SystemExit("usage: shift.py QUIET DISTURBED ...")
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+# Read each run from the low-pass input at zero load current
+settled = {}
+for name in sys.argv[1:]:
+    columns = read_table(folder / f"lowpass_{name}.dat")
+    settled[name] = lowpass_reading(columns, READ_FROM, READ_TO)
+    carried = (settled[name] - load_line_reach(columns, READ_FROM, READ_TO)) / GAIN * 1e6
+    print(f"out_{name} = {settled[name]:.6g}")
+    print(f"load_line_{name}_uv = {carried:.4g}")
 
 # Keep the larger shift with its sign
+quiet = settled[sys.argv[1]]
 shifts = []
-for name in sys.argv[3:]:
+for name in sys.argv[2:]:
     shift = input_shift_uv(settled[name], quiet, GAIN)
-    print(f"{name} = {settled[name]:.6g}")
-    print(f"shift_{name}_uv = {shift:.4g}")
+    print(f"shift_out_{name}_uv = {shift:.4g}")
     shifts.append(shift)
 print(f"shift_uv = {worst(shifts):.4g}")

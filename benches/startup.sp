@@ -2,8 +2,9 @@
 .include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/edges_gates.sp
 
-xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
+xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset_event
 
 * time points through the supply ramp
 * The logic switches at unknown times while vdd rises, so the step is held
@@ -12,6 +13,9 @@ vrampmark rampmark 0 pulse(0 1m 0 1n 1n 1n 4n 3000)
 rrampmark rampmark 0 1k
 
 .control
+* Keep the default trtol with the event-driven flops in the deck
+set xtrtol=7
+
 * Ramp the supply from zero with no operating point, +20 mV from the tester
 * The run ends at 3 ms, and where the output is still outside 1% there, its last
 * periods carry it on as one exponential (benches/settle.py).

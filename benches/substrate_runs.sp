@@ -1,42 +1,58 @@
-* Cliset substrate bounce runs
+* Cliset substrate bounce runs for the well tie study
 .include $ROOT/benches/bounce.sp
 
 .control
+* Keep the default trtol with XSPICE devices in the deck
+* ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, which
+* tripled the time points of the logic with event-driven flops (design notes, event-driven flops).
+set xtrtol=7
+
+set wr_singlescale
+set wr_vecnames
+
 * Read a quiet run behind +20 mV electrodes
-* Chopping starts at 0.6 ms. The shift is a difference of runs that settle alike, and five
-* whole periods from 0.75 ms give each settled output (benches/shift.py).
+* Chopping starts at 0.6 ms. Each output is read from the low-pass input at zero load
+* current over the six whole half periods from 0.75 to 1.05 ms (benches/shift.py).
 alterparam offset=20m
 alterparam rsource=51k
 alterparam csource=47n
 reset
-tran 0.25u 1.25m 0 1u
+tran 0.25u 1.05m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_quiet_w1 avg vdiff from=0.75m to=0.85m
-meas tran out_quiet_w2 avg vdiff from=0.85m to=0.95m
-meas tran out_quiet_w3 avg vdiff from=0.95m to=1.05m
-meas tran out_quiet_w4 avg vdiff from=1.05m to=1.15m
-meas tran out_quiet_w5 avg vdiff from=1.15m to=1.25m
+let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
+let load = lp-vdiff
+let rise = v(xdut.pass_rise)-v(vss)
+let fall = v(xdut.pass_fall)-v(vss)
+let supply = v(vdd)-v(vss)
+wrdata lowpass_quiet.dat lp load rise fall supply
 
-* Bounce 400 mVpp at 1 MHz, at two phases against clk
-* The bounce starts 50 us before the first window, because every edge costs about
-* 25 time points, and the windows then settle as one exponential as in the quiet run.
+* Bounce 400 mVpp at 1 MHz, its rising edges on the clk edges
+* The bounce starts 50 us before the read window, because every edge costs about
+* 25 time points.
 alterparam bounce=0.4
 alterparam bounce_start=0.7m
 reset
-tran 0.25u 1.25m 0 1u
+tran 0.25u 1.05m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_early_w1 avg vdiff from=0.75m to=0.85m
-meas tran out_early_w2 avg vdiff from=0.85m to=0.95m
-meas tran out_early_w3 avg vdiff from=0.95m to=1.05m
-meas tran out_early_w4 avg vdiff from=1.05m to=1.15m
-meas tran out_early_w5 avg vdiff from=1.15m to=1.25m
+let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
+let load = lp-vdiff
+let rise = v(xdut.pass_rise)-v(vss)
+let fall = v(xdut.pass_fall)-v(vss)
+let supply = v(vdd)-v(vss)
+wrdata lowpass_early.dat lp load rise fall supply
+
+* Move the bounce edges 250 ns after the clk edges
 alterparam bounce_delay=250n
 reset
-tran 0.25u 1.25m 0 1u
+tran 0.25u 1.05m 0 1u
 let vdiff = v(outp)-v(outn)
-meas tran out_late_w1 avg vdiff from=0.75m to=0.85m
-meas tran out_late_w2 avg vdiff from=0.85m to=0.95m
-meas tran out_late_w3 avg vdiff from=0.95m to=1.05m
-meas tran out_late_w4 avg vdiff from=1.05m to=1.15m
-meas tran out_late_w5 avg vdiff from=1.15m to=1.25m
+let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
+let load = lp-vdiff
+let rise = v(xdut.pass_rise)-v(vss)
+let fall = v(xdut.pass_fall)-v(vss)
+let supply = v(vdd)-v(vss)
+wrdata lowpass_late.dat lp load rise fall supply
+
+* Report the run time for the bench cost table
+rusage totalcputime
 .endc

@@ -1,7 +1,7 @@
 * Cliset substrate bounce on the schematic, input pair well on vdd
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/substrate_runs.sp
+.include $ROOT/benches/edges_gates.sp
 .include $ROOT/benches/well_tie_top.sp
 
 * Add the wells that the schematic leaves to the layout.
@@ -11,4 +11,6 @@ xota vgp vgn oap oan pairsrc vdd vcmp vcmn vbp ibias vdd vss ota
 xcmfb oap oan vcmref vcmp vcmn vbp ibias vdd vss cmfb
 cwellvdd vdd vss 370.6f
 .ends core_study
+
+.include $ROOT/benches/substrate_runs.sp
 .end

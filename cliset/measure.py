@@ -175,13 +175,114 @@ def common_mode_shift_mv(full_swing, plus, minus):
 ANALYSIS_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)", re.M)
 
 
-def cpu_s_per_ms(log, runs, simulated_ms):
-    """Return the CPU seconds per simulated millisecond from the transient analysis times that ngspice printed."""
+def cpu_s_per_ms(log, runs, chopping_ms):
+    """Return the CPU seconds per chopping millisecond.
+
+    Each run prints its transient analysis time twice, when chopping starts and
+    at its end, and the cost is the difference over the chopping time.
+    """
     times = ANALYSIS_TIME.findall(log)
-    if len(times) != runs:
-        raise ValueError(f"expected {runs} transient analysis times in the log, found {len(times)}")
+    if len(times) != 2 * runs:
+        raise ValueError(f"expected {2 * runs} transient analysis times in the log, found {len(times)}")
     seconds = [float(t) for t in times]
     _finite(seconds, "analysis times")
-    if simulated_ms <= 0:
-        raise ValueError("the simulated time must be positive")
-    return sum(seconds) / (runs * simulated_ms)
+    if chopping_ms <= 0:
+        raise ValueError("the chopping time must be positive")
+    spans = [end - start for start, end in zip(seconds[0::2], seconds[1::2])]
+    if any(span <= 0 for span in spans):
+        raise ValueError(f"a run's time at its end must exceed its time when chopping starts: {seconds}")
+    return sum(spans) / (runs * chopping_ms)
+
+HALF_PERIOD = CHOPPER_PERIOD / 2
+
+
+def conducting_means(time, signal, load, conducting, start, stop, half_period=HALF_PERIOD):
+    """Return (index, signal mean, load mean) over the conducting samples of each whole half period in [start, stop].
+
+    Each sample is weighted by half the time to its neighbours, and half period k
+    runs from k to k + 1 half periods, so that clock edges bound it.
+    """
+    count = len(time)
+    if count < 3 or any(len(column) != count for column in (signal, load, conducting)):
+        raise ValueError("time, signal, load and conducting need equal lengths of three samples or more")
+    _finite(list(time) + list(signal) + list(load), "samples")
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise ValueError("time must increase")
+    if any(not isinstance(flag, bool) for flag in conducting):
+        raise ValueError("conducting must hold True or False for every sample")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+
+    # Weight each sample by its share of the time axis
+    edges = [time[0]] + [(a + b) / 2 for a, b in zip(time, time[1:])] + [time[-1]]
+    weights = [b - a for a, b in zip(edges, edges[1:])]
+
+    # Average each whole half period inside the window
+    slack = 1e-6 * half_period
+    first = math.ceil((start - slack) / half_period)
+    last = math.floor((stop + slack) / half_period)
+    rows = []
+    for index in range(first, last):
+        begin, end = index * half_period, (index + 1) * half_period
+        chosen = [k for k in range(count) if conducting[k] and begin <= time[k] < end]
+        total = sum(weights[k] for k in chosen)
+        if total <= 0:
+            raise ValueError(f"no conducting samples from {begin:g} to {end:g} s")
+        rows.append((index,
+                     sum(weights[k] * signal[k] for k in chosen) / total,
+                     sum(weights[k] * load[k] for k in chosen) / total))
+    return rows
+
+
+def load_line_reading(time, signal, load, conducting, start, stop, half_period=HALF_PERIOD, per_phase=3):
+    """Return the low-pass input at zero load current, the level that the low-pass output settles to.
+
+    While its switch conducts, the low-pass input follows the OTA's output less
+    the drop of the low-pass current across the OTA's closed-loop output
+    resistance (some hundreds of kohm). The half-period means of the input
+    against those of the current lie on one straight line for each chopper phase,
+    because each phase has its own OTA output and switch, and each line's
+    intercept at zero current is that phase's settled level. The reading is the
+    mean of the two intercepts.
+    """
+    rows = conducting_means(time, signal, load, conducting, start, stop, half_period)
+    intercepts = []
+    for phase in (0, 1):
+        points = [(current, level) for index, level, current in rows if index % 2 == phase]
+        if len(points) < per_phase:
+            raise ValueError(f"chopper phase {phase} has {len(points)} whole half periods, under {per_phase}")
+        mean_current = sum(c for c, _ in points) / len(points)
+        mean_level = sum(v for _, v in points) / len(points)
+        spread = sum((c - mean_current) ** 2 for c, _ in points)
+        scale = max(abs(c) for c, _ in points)
+        if spread <= len(points) * (1e-9 * scale) ** 2:
+            raise ValueError(f"the load current of phase {phase} does not change, so no load line can be fitted")
+        slope = sum((c - mean_current) * (v - mean_level) for c, v in points) / spread
+        intercepts.append(mean_level - slope * mean_current)
+    return sum(intercepts) / 2
+
+
+# The blanking switch is fully on only with a gate line near the supply (at ss_cold from about 0.95 vdd)
+SWITCH_ON = 0.95
+
+
+def switch_on(columns):
+    """Return, for each sample of a low-pass record, whether its blanking switch is fully on."""
+    missing = [name for name in ("time", "lp", "load", "rise", "fall", "supply") if name not in columns]
+    if missing:
+        raise ValueError(f"the low-pass record lacks {', '.join(missing)}")
+    return [max(rise, fall) > SWITCH_ON * supply
+            for rise, fall, supply in zip(columns["rise"], columns["fall"], columns["supply"])]
+
+
+def lowpass_reading(columns, start, stop):
+    """Return the settled low-pass level from a run's columns time, lp, load, rise, fall and supply."""
+    return load_line_reading(columns["time"], columns["lp"], columns["load"], switch_on(columns), start, stop)
+
+
+def load_line_reach(columns, start, stop):
+    """Return the mean conducting level of the last two half periods, from which the load line is carried to zero current."""
+    rows = conducting_means(columns["time"], columns["lp"], columns["load"], switch_on(columns), start, stop)
+    if len(rows) < 2:
+        raise ValueError("two whole half periods are needed")
+    return (rows[-1][1] + rows[-2][1]) / 2

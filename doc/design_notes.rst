@@ -326,7 +326,40 @@ Per edge, the old fixture cost about 216 time points over the logic's cascade an
 
 Two cures for the core's share were tried and not kept. Merging each serpentine resistor's 50 um segments into one resistor, with each inner node's capacitance split between the chain's ends, removed 117 nodes and took the run to 85 s, but the reset operating point of the function bench at ss_cold with +25 mV then failed under gmin and source stepping, where the unmerged extraction converged at once. ngspice's KLU solver took the baseline run from 186 to 105 s, but it cannot run .noise, and one solver setting serves every bench.
 
-Reading the low-pass input while the blanking switch conducts was also tried for the function bench, because in steady state the low-pass output equals its mean. It was not settled: at tt the four half periods from 0.65 to 0.85 ms read 90.81, 92.48, 93.95 and 94.99 mV for +5 mV, a drift of 3% a period, and the same at ss_cold and ff_hot. The chopped-domain signal itself therefore still moves with a time constant of some hundreds of microseconds after reset, and the cause is not yet known. The function bench keeps its three windows of the low-pass output with the extrapolation.
+Reading the low-pass input while the blanking switch conducts was also tried for the function bench, because in steady state the low-pass output equals its mean. It drifted by 3% a period, and the cause was found later: see the entry on the load-line reading.
+
+Event-driven flops
+------------------
+
+The long benches now run chopgen with its six flops on XSPICE's own event-driven flop (d_dff), written by flow/event_view.py from the synthesised netlist. Every other cell stays on the kit's transistors, including the clock inverters, the phase gates, the fourteen delay cells and the line drivers, so the non-overlap gap and the line edges are still simulated. The flop's input bridges switch at half the supply, its clock-to-output delay is 200 ps (the kit's typical Liberty at a light load), and its output is a 0 or 1 V level scaled by the supply. After reset the flops only hold their states, so in a chopping run they change nothing. The current, nonoverlap, substrate and function_logic benches keep chopgen whole on transistors, with the ten edge points of the earlier fixture (benches/edges_flops.sp).
+
+Scratch runs (the decks are not kept) of one +5 mV function run, 1.05 ms, each alone on a core, gave these results. "Gate points" are three pulse sources whose corners hold the step under 0.5 ns from 9 to 14.5 ns into each clk edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic view and time points
+     - Result
+   * - transistors, no time points
+     - runs through at tt (1,636 points, 66 s), stops at ss_cold (350 us, in reset) and ff_hot (700.01 us)
+   * - flops in Icarus through d_cosim, no time points
+     - with ngspice's trtol of 1 for XSPICE decks, runs at tt with 3,332 points (103 s); with trtol 7, stops 11 to 13 ns into a chopping clk edge at tt (900.011 us) and ss_cold (650.013 us)
+   * - the same, with bridge delays of 1 ps or 1 ns, hysteresis, 1 fs Verilog precision, or behavioural flops
+     - the same stops
+   * - flops in Icarus, gate points
+     - runs through at every corner: 58, 71 and 63 s at tt, ss_cold and ff_hot; with the ten edge points 88 s at tt
+   * - event-driven flops, no time points
+     - stops at tt (900.011 us) and ss_cold (650.013 us), runs at ff_hot (62 s)
+   * - event-driven flops, points every 1 ns from 9 to 16 ns
+     - runs at every corner: 60, 71 and 64 s
+   * - the same with a step limit of 2 or 5 us in place of 1 us
+     - 60 and 59 s at tt with 18% and 27% fewer points; the 5 us limit moves the output by 0.4%
+
+So the flops were the stop in reset, and the stop that is left comes from the gates and drivers that switch 10 to 13 ns into each edge, where one step spans their cascade as described under solver settings. The benches on the event-driven flops carry the three gate points (benches/edges_gates.sp), and the step limit stays at 1 us. ngspice lowers trtol from 7 to 1 whenever a deck holds XSPICE devices, which put up to three times the time points into the runs, so these benches set xtrtol=7 and run at the same trtol as every other bench.
+
+Icarus through d_cosim was not kept, although it runs the kit's own Verilog models of the flops. Its library can run once in an ngspice process. In signoff sim of the function bench at tt the first run read 80.41 mV, and the second and third printed "This VVP simulation has already run and can not be reused" and read 0 V, because the logic never left reset. Most benches run two or more transients. XSPICE's d_dff has no such limit, and it runs the same function: a rising-edge flop with an active-low reset.
+
+With the event-driven flops a run costs about 3.3 Newton iterations a time point, and matrix loading and factoring take about equal shares (2.7 ms each an iteration at tt, 2,636 equations). The time points are not what sets the cost, because a run with 27% fewer points took as long. In signoff sim of the function bench at tt the chopping part cost 82 s a millisecond, against 35 s a millisecond in reset, and the gain was 19.9963 V/V. That is 1.5 times cheaper than before, and still above 60 s.
 
 Bench cost table
 ----------------
@@ -395,14 +428,83 @@ Phase-one operating point
 
 The first cut held phase 1 by stopping the clock and passing node voltages as nodesets, and its operating point came out in reset. The noise and loop benches now hold every switch line with the kit's tie cells (benches/phase_one.spice and benches/reset_state.spice), print each line at the operating point and give no figure when a line is not at its level.
 
-Settled outputs from short runs
--------------------------------
+Load-line reading
+-----------------
 
-Once chopping starts at 0.6 ms, the output low-pass settles as one exponential, about 0.65 per period at tt, so a 2.6 ms run still reads the output about 0.07% short. Every bench that reads a settled output takes the means over whole periods from 0.75 ms and extrapolates them to their final value (cliset.measure.settled_series). The ratio is fitted to every step between windows, and the final value is the last mean plus its last step carried on as a geometric series, which for three windows is Aitken's formula and is exact for a geometric sequence. Where every step lies within a given ripple, as for an offset of a few nV, the last mean is taken. The function, offset and supply-step benches read three periods, and the substrate benches read five, as their row asks. The function_offset run reads one sign from 0.75 to 1.05 ms, then the fixture's source turns to the other sign at 1.075 ms, 25 us after a clk edge, and the run reads three more periods up to 1.45 ms.
+Every whole-amplifier output is read from the low-pass input (lpp - lpn in chop_out) while a blanking switch is fully on, not from the low-pass output, which settles with its own time constant after chopping starts at 0.6 ms. In steady state the low-pass output equals the mean of its input over the conducting times, but that mean itself drifts after reset, by 3% a period at first. The cause is the OTA's closed-loop output resistance, some hundreds of kohm for a single folded-cascode stage at a feedback factor of about 1/21. The low-pass current, (lpp - outp)/R, drops across it, and that current decays with the low-pass. With the switch open the OTA's output sits within 0.2% of its final level from the first half period on, and it falls by up to 5% within 5 us of the switch closing.
 
-On the +25 mV run of the function bench at tt (signoff sim on commit 03fc5c5), the periods from 0.65, 0.75, 0.85, 0.95 and 1.05 ms all extrapolate to 0.49938 V, against 0.49901 V read at 2.1 to 2.6 ms and 0.49925 V in the last period. In the CI run of commit a4844f6 the function bench still had its 2.6 ms runs and printed both readings: 19.974, 19.887 and 19.949 V/V from the long runs and 19.991, 19.951 and 19.995 V/V extrapolated from three periods, at tt, ss_cold and ff_hot, so the two methods agreed to 0.09 to 0.32%, against a row of +-4.5%. The function bench now reads its gain and its common mode from 1.05 ms runs. At tt it gives 19.991 V/V and a common-mode shift of 18.74 mV, against 18.57 mV from the long runs (signoff sim of the changed deck).
+Scratch runs of +5 mV at tt (the decks are not kept) gave these half-period means of the conducting times. The load column is the conducting mean of (lpp - outp) - (lpn - outn), which is proportional to the low-pass current.
 
-The supply step now comes at 0.65 ms, 50 us after chopping starts, and the three periods from 0.75 ms are read in the steady and the stepped run. The fast transients of the step are over within tens of us, so both runs settle as one exponential from there. At tt the shift is 1.84 uV (signoff sim of the changed deck), against 3.31 uV read 1.0 to 1.5 ms after a step at 1.5 ms in the CI run of commit a4844f6. Neither reading waits for the regulated pseudo-resistors, whose time constant is longer than either run.
+.. list-table::
+   :header-rows: 1
+
+   * - Half period from (ms)
+     - lpp - lpn (mV)
+     - Load (mV)
+   * - 0.65
+     - 90.79
+     - 63.50
+   * - 0.75
+     - 93.94
+     - 41.94
+   * - 0.85
+     - 96.03
+     - 27.71
+   * - 0.95
+     - 97.41
+     - 18.33
+   * - 1.00
+     - 97.71
+     - 14.71
+
+Against the load the means lie on a straight line for each chopper phase, with a worst residual of 11 uV over 0.65 to 1.05 ms. The two phases have their own output and switch, so their lines differ by about 0.28 mV in offset and 3% in slope. The slopes give a source resistance of 356 to 392 kohm at the three corners, of which the blanking switch is 4 to 30 kohm. The reading (cliset.measure.lowpass_reading) fits one line for each phase over whole half periods and takes the mean of the two intercepts at zero load, where the low-pass output settles. A switch counts as fully on where one of its NMOS gate lines is above 0.95 of the supply, because at ss_cold the ramped gates reach full conduction only near the rail, and a mask at half the supply moved the reading by up to 0.08%.
+
+The reading was checked against runs long enough to settle (2.6 to 3.8 ms, where the output moved at most 0.003% in its last period), at +5 and -5 mV at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input
+     - Reading from 0.65 to 1.05 ms (mV)
+     - Settled output of the long run (mV)
+     - Difference
+   * - tt
+     - +5 mV
+     - 99.9465
+     - 99.9402
+     - +0.0063%
+   * - tt
+     - -5 mV
+     - -99.9461
+     - -99.9402
+     - +0.0059%
+   * - ss_cold
+     - +5 mV
+     - 99.9647
+     - 99.9631
+     - +0.0016%
+   * - ss_cold
+     - -5 mV
+     - -99.9643
+     - -99.9631
+     - +0.0011%
+   * - ff_hot
+     - +5 mV
+     - 99.7412
+     - 99.7441
+     - -0.0029%
+   * - ff_hot
+     - -5 mV
+     - -99.7405
+     - -99.7440
+     - -0.0035%
+
+At larger outputs the line is less straight. At ss_cold, runs of 3.9 ms from reset settled to 0.29982 V at +15 mV and 0.49878 V at +25 mV, and the reading from 0.65 to 1.05 ms of the same runs was 0.255% and 0.198% high. The gain between them reads 19.918 V/V against 19.896 V/V from the long runs, 0.11% apart. A run that turns from +25 to -25 mV at 1.075 ms and is read from 1.1 to 1.45 ms carries the line about twice as far, and read -0.50072 V against -0.49875 V after 4.6 ms, 0.39% off. The function_offset bench therefore reads each level in its own run from reset. The trimmed-gain runs keep their turn from +5 to -5 mV, because at these levels the same check at ss_cold read -0.099917 V after the turn against -0.099965 V after 4.6 ms, and the gain 19.9881 V/V against 19.9929 V/V, 0.024% apart against a row of +-1%.
+
+There is no extrapolation in time, but the intercept lies beyond the measured half periods along the load line. The last two half periods of the window read 1.4% (ff_hot) to 3.1% (ss_cold) short of it at +-5 mV, and every bench prints this carried part. The method's own error at these levels is under 0.007% of the output, so the function gain, whose row allows +-4.5%, leans on the load line for far less than a tenth of its limit. For the shifts of substrate and supply_step the carried part of each run is some hundreds of uV at the input, and the two runs' carried parts differ by tens of uV, against rows of 100 and 10 uV. The method's error there has not been checked against a long run.
+
+The common mode of the function bench is still read from three whole periods of the output and carried to its final value (cliset.measure.settled_series). That remainder is printed, and it is about 1 mV at +25 mV against a row of +-20 mV. The offset bench keeps the same window reading of the output, with its ripple floor, and the electrode drop carried on from its slope.
 
 Supply step at ff_hot
 ---------------------

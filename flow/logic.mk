@@ -33,3 +33,8 @@ logic-bench:
 # Place and route with the stock flow and time both corners
 chopgen-flow:
 	$(PYTHON) flow/chopgen_flow.py --work $(BUILD)/logic/flow
+
+# Put the flops on XSPICE's event-driven model for the long benches
+$(CHOPGEN_DIR)/chopgen_event.spice: $(CHOPGEN_DIR)/chopgen.spice flow/event_view.py
+	@echo "logic: writing $@"
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/event_view.py $< $@

@@ -2,6 +2,7 @@
 """Input pair well tie under substrate bounce"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -11,15 +12,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TIES = {"source": "substrate_well_source", "vdd": "substrate_well_vdd"}
-JOBS = 3
-SHIFT = re.compile(r"\bshift_uv\s*=\s*(\S+)")
+FIGURES = ["shift_uv", "shift_out_early_uv", "shift_out_late_uv"]
+JOBS = 2
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 BENCH = """
 [[bench]]
 name = "{name}"
 deck = "benches/{name}.sp"
 minutes = 150
-post = "python3 benches/shift.py 5 out_quiet out_early out_late"
+post = "python3 benches/shift.py quiet early late"
 """
 
 
@@ -32,21 +34,48 @@ def write_config(folder):
     return config
 
 
-def shift(config, folder, tie, corner):
-    """Run one tie at one corner on the schematic and return its shift in uV, or the problem."""
-    out = folder / f"{tie}_{corner}"
+def printed(text, name):
+    """Return the last finite value printed as 'name = value', or None."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
+def run_case(config, folder, tie, corner):
+    """Run one tie at one corner on the schematic and return its figures, or the problem."""
     print(f"{tie} {corner}: running", flush=True)
     with open(folder / f"{tie}_{corner}.log", "w") as log:
         code = subprocess.call(["signoff", "sim", str(config), TIES[tie], "--corner", corner,
-                                "--schematic", "--out", str(out)],
+                                "--schematic", "-j", "1", "--out", str(folder / f"{tie}_{corner}")],
                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    found = SHIFT.findall((folder / f"{tie}_{corner}.log").read_text(errors="replace"))
-    try:
-        result = float(found[-1])
-    except (IndexError, ValueError):
-        result = f"no figure (signoff sim exited with {code}, see {out})"
+    result = read_case(folder, tie, corner, code)
     print(f"{tie} {corner}: {result}", flush=True)
     return result
+
+
+def read_case(folder, tie, corner, code):
+    """Return the figures of one finished case, or the problem."""
+    run = folder / f"{tie}_{corner}" / "spec" / TIES[tie] / corner
+
+    # Read the shifts from the post script and the time from ngspice
+    post = run / "post.log"
+    text = post.read_text(errors="replace") if post.exists() else ""
+    figures = {name: printed(text, name) for name in FIGURES}
+    log = run / "run.log"
+    found = ELAPSED.findall(log.read_text(errors="replace")) if log.exists() else []
+    figures["seconds"] = float(found[-1]) if found else None
+
+    missing = [name for name, value in figures.items() if value is None]
+    if missing or code != 0:
+        return f"signoff sim exited with {code}, missing {', '.join(missing) or 'nothing'} (see {run})"
+    return figures
+
+
+def cell(result, name, form):
+    return f"{result[name]:{form}}" if isinstance(result, dict) else "failed"
 
 
 def main():
@@ -60,15 +89,23 @@ def main():
     # Run both ties at every corner
     cases = [(tie, corner) for corner in CORNERS for tie in TIES]
     with ThreadPoolExecutor(JOBS) as pool:
-        results = dict(zip(cases, pool.map(lambda case: shift(config, folder, *case), cases)))
+        results = dict(zip(cases, pool.map(lambda case: run_case(config, folder, *case), cases)))
 
-    # Print both ties on one table
-    print("\nShift at the input under 400 mVpp of substrate bounce, schematic (uV)")
+    # Print the larger shift of each tie
+    print("\nShift at the input under 400 mVpp of substrate bounce, schematic, event-driven flops (uV)")
     print(f"{'corner':10} {'well on source':>16} {'well on vdd':>16}")
     for corner in CORNERS:
-        cells = [results[(tie, corner)] for tie in TIES]
-        print(f"{corner:10} " + " ".join(f"{c:>16.4g}" if isinstance(c, float) else f"{'failed':>16}" for c in cells))
-    problems = [f"{tie} {corner}: {value}" for (tie, corner), value in results.items() if not isinstance(value, float)]
+        print(f"{corner:10} " + " ".join(f"{cell(results[(tie, corner)], 'shift_uv', '.4g'):>16}" for tie in TIES))
+
+    # Print both bounce phases and the run times
+    print(f"\n{'tie':8} {'corner':10} {'early (uV)':>12} {'late (uV)':>12} {'ngspice (s)':>12}")
+    for corner in CORNERS:
+        for tie in TIES:
+            result = results[(tie, corner)]
+            print(f"{tie:8} {corner:10} {cell(result, 'shift_out_early_uv', '.4g'):>12} "
+                  f"{cell(result, 'shift_out_late_uv', '.4g'):>12} {cell(result, 'seconds', '.0f'):>12}")
+
+    problems = [f"{tie} {corner}: {value}" for (tie, corner), value in results.items() if not isinstance(value, dict)]
     for problem in problems:
         print(problem)
     sys.exit(1 if problems else 0)

@@ -134,3 +134,35 @@ def test_netlist_spice_rejects_open_pins_and_constants():
         netlist_spice.convert("X0 a clk open_pin_1 open_pin_2 sg13g2_inv_1\n", "chopgen", KIT_PINS)
     with pytest.raises(netlist_spice.NetlistError, match="nodes for"):
         netlist_spice.convert(header + "X0 a clk sg13g2_inv_1\n", "chopgen", KIT_PINS)
+
+
+import event_view  # noqa: E402
+
+CHOPGEN = """* chopgen: Yosys netlist on sg13g2 standard cells
+* 3 cells and 28 transistors.
+
+.subckt chopgen clk rst_n rs rsb vdd vss
+X1 rsb clk n0 rst_n vdd vss sg13g2_dfrbpq_1
+X2 rs rsb vdd vss sg13g2_inv_1
+X3 n0 vdd vss sg13g2_tiehi
+.ends
+"""
+
+
+def test_event_view_replaces_every_flop():
+    text, flops = event_view.event_view(CHOPGEN, "chopgen", "chopgen_event")
+    assert flops == 1
+    assert ".subckt chopgen_event clk rst_n rs rsb vdd vss" in text
+    assert "X1 rsb clk n0 rst_n vdd vss chopgen_flop" in text
+    assert "X2 rs rsb vdd vss sg13g2_inv_1" in text
+    # The transistor view's cell count does not carry over
+    assert "28 transistors" not in text
+
+
+def test_event_view_rejects_other_netlists():
+    with pytest.raises(event_view.ViewError, match="no .subckt"):
+        event_view.event_view(CHOPGEN, "logic", "chopgen_event")
+    with pytest.raises(event_view.ViewError, match="no sg13g2_dfrbpq_1"):
+        event_view.event_view(CHOPGEN.replace("sg13g2_dfrbpq_1", "sg13g2_inv_1"), "chopgen", "chopgen_event")
+    with pytest.raises(event_view.ViewError, match="pin count"):
+        event_view.event_view(CHOPGEN.replace("X1 rsb clk n0", "X1 rsb clk"), "chopgen", "chopgen_event")

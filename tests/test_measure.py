@@ -232,11 +232,13 @@ def test_settled_series_within_its_ripple():
         measure.settled_series([0.0, 3e-6, 0.0], floor=2e-6)
 
 
-LOG = "tran\nTransient analysis time = 30.5\nx\nTransient analysis time = 20.5 \n"
+LOG = ("tran\nTransient analysis time = 10.5\nx\nTransient analysis time = 30.5\n"
+       "Transient analysis time = 4.0 \nTransient analysis time = 24.5 \n")
 
 
 def test_cpu_per_millisecond():
-    assert measure.cpu_s_per_ms(LOG, 2, 0.5) == pytest.approx(51.0)
+    # Runs of 20 and 20.5 s from the start of chopping, 0.5 ms each
+    assert measure.cpu_s_per_ms(LOG, 2, 0.5) == pytest.approx(40.5)
 
 
 def test_cpu_per_millisecond_counts_runs():
@@ -246,3 +248,77 @@ def test_cpu_per_millisecond_counts_runs():
         measure.cpu_s_per_ms("Transient analysis time = slow\n", 1, 1.0)
     with pytest.raises(ValueError):
         measure.cpu_s_per_ms(LOG, 2, 0.0)
+    # An end time below its start time is a garbled log
+    with pytest.raises(ValueError, match="exceed"):
+        measure.cpu_s_per_ms(LOG.replace("30.5", "9.5"), 2, 0.5)
+
+
+def load_line_run(level=0.1, split=2e-4, resistance=0.14, first=13, last=21):
+    """Samples of a low-pass input that sits on one load line per chopper phase."""
+    time, signal, load, conducting = [], [], [], []
+    for index in range(first, last):
+        current = 0.08 * math.exp(-(index - first) / 3)
+        offset = split if index % 2 == 0 else -split
+        for step in range(10):
+            moment = index * 50e-6 + step * 5e-6
+            on = step >= 3
+            time.append(moment)
+            load.append(current if on else 0.0)
+            signal.append(level + offset - resistance * current if on else -7.0)
+            conducting.append(on)
+    return time, signal, load, conducting
+
+
+def test_load_line_reading_known_answer():
+    time, signal, load, conducting = load_line_run()
+    reading = measure.load_line_reading(time, signal, load, conducting, 13 * 50e-6, time[-1])
+    assert reading == pytest.approx(0.1, abs=1e-12)
+    # The last half period alone reads short by the load drop
+    last = measure.conducting_means(time, signal, load, conducting, 13 * 50e-6, time[-1])[-1]
+    assert last[1] < 0.1 - 0.001
+    # Both signs
+    negative = measure.load_line_reading(time, [-v for v in signal], [-c for c in load], conducting,
+                                         13 * 50e-6, time[-1])
+    assert negative == pytest.approx(-0.1, abs=1e-12)
+
+
+def test_load_line_reading_rejects_bad_input():
+    time, signal, load, conducting = load_line_run()
+    window = (13 * 50e-6, time[-1])
+    with pytest.raises(ValueError, match="equal lengths"):
+        measure.load_line_reading(time, signal[:-1], load, conducting, *window)
+    with pytest.raises(ValueError, match="equal lengths"):
+        measure.load_line_reading([], [], [], [], *window)
+    with pytest.raises(ValueError, match="finite"):
+        measure.load_line_reading(time, signal[:5] + [float("nan")] + signal[6:], load, conducting, *window)
+    with pytest.raises(ValueError, match="True or False"):
+        measure.load_line_reading(time, signal, load, [1.0] * len(time), *window)
+    with pytest.raises(ValueError, match="outside"):
+        measure.load_line_reading(time, signal, load, conducting, 0.0, time[-1])
+    # Two half periods of a phase are too few for a line
+    short = load_line_run(first=13, last=18)
+    with pytest.raises(ValueError, match="under 3"):
+        measure.load_line_reading(*short, 13 * 50e-6, short[0][-1])
+    # A load that never changes gives no line
+    flat = [0.01 if on else 0.0 for on in conducting]
+    with pytest.raises(ValueError, match="does not change"):
+        measure.load_line_reading(time, signal, flat, conducting, *window)
+    # A half period with no conducting sample is garbled
+    dark = [on and not (16 * 50e-6 <= t < 17 * 50e-6) for t, on in zip(time, conducting)]
+    with pytest.raises(ValueError, match="no conducting"):
+        measure.load_line_reading(time, signal, load, dark, *window)
+
+
+def test_lowpass_reading_from_record():
+    time, signal, load, conducting = load_line_run()
+    # Gate lines near the supply while the switch conducts, at mid-supply otherwise
+    columns = {"time": time, "lp": signal, "load": load,
+               "rise": [1.19 if on else 0.6 for on in conducting], "fall": [0.0] * len(time),
+               "supply": [1.2] * len(time)}
+    assert measure.lowpass_reading(columns, 13 * 50e-6, time[-1]) == pytest.approx(0.1, abs=1e-12)
+    assert measure.load_line_reach(columns, 13 * 50e-6, time[-1]) < 0.1
+    # Swapped gate lines read the same
+    swapped = dict(columns, rise=columns["fall"], fall=columns["rise"])
+    assert measure.lowpass_reading(swapped, 13 * 50e-6, time[-1]) == pytest.approx(0.1, abs=1e-12)
+    with pytest.raises(ValueError, match="lacks supply"):
+        measure.lowpass_reading({k: v for k, v in columns.items() if k != "supply"}, 13 * 50e-6, time[-1])

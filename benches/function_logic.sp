@@ -1,0 +1,10 @@
+* Cliset gain, logic on transistors
+.include $ROOT/build/cells/core.spice
+.include $ROOT/cells/cliset.spice
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/edges_flops.sp
+
+xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset
+
+.include $ROOT/benches/function_runs.sp
+.end
