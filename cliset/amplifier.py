@@ -26,6 +26,7 @@ let rise = v(xdut.pass_rise)-v(vss)
 let fall = v(xdut.pass_fall)-v(vss)
 let supply = v(vdd)-v(vss)
 wrdata {record} lp load rise fall supply
+rusage totalcputime
 .endc
 """
 

@@ -690,6 +690,26 @@ The other n-well tie under signoff
 
 The first deck for the input pair's n-well on vdd redefined the subcircuit core in the deck itself. signoff drops a deck's own copies of listed cells, and core became a listed cell with the drawn layout, so that deck would have simulated the same core as the substrate bench. This was found in the deck that signoff wrote for a run at tt, which held no core of its own. The comparison now runs from two study decks (benches/substrate_well_source.sp and benches/substrate_well_vdd.sp), each with its own core under another name (core_study) and a top level of its own (benches/well_tie_top.sp), on the schematic of the OTA and the common-mode feedback at every corner. `make well-tie` runs both and prints them on one table.
 
+The study decks run the event-driven flops and the load-line reading over 0.75 to 1.05 ms, with the bounce from 0.7 ms, as the substrate benches do. `make well-tie` on the tree committed as 4b0f613 gave this table (the script's check of signoff's exit code was added after the run), each case taking 178 to 249 s of ngspice run time. The figure is the larger shift of the two bounce phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Well on its source (uV)
+     - Well on vdd (uV)
+   * - tt
+     - 7.42 (early 7.35, late 7.42)
+     - 9.26 (early 9.15, late 9.26)
+   * - ss_cold
+     - 4.65 (early 4.65, late 3.28)
+     - -35.03 (early -33.22, late -35.03)
+   * - ff_hot
+     - -6.79 (early -6.65, late -6.79)
+     - -8.22 (early -8.07, late -8.22)
+
+The source tie, which the core was drawn with, gives the smaller shift at every corner. At tt and ff_hot the two ties are within 2 uV, which is inside the 1 to 7 uV by which the carried load-line part moves between runs. At ss_cold the bounce adds 45 uV (source) and 60 uV (vdd) to the carried part, so those figures rest on the load line. Read from the last two half periods alone, without the line, the ss_cold shifts are about -40 and -94 uV, which favour the source tie as well. The study decks keep the schematic's well estimates, 44 fF on the pair's source node and 40 fF on vdd, while the drawn pair's well is about 97 fF, so the comparison may understate the pair's well junction.
+
 Loop bench operating point
 --------------------------
 

@@ -83,18 +83,18 @@ These cases were found by reading the plan and the specification, without simula
    * - C1
      - The electrode model settles with 2.4 ms, and chopper injection into it only starts with chopping, so a reading 1.4 ms after the start sees about half of a true offset or rectified shift.
      - Under-reads offset, substrate and supply step
-     - Open. The benches must read at least 12 ms after chopping starts, or preset the electrode capacitors to their settled voltage and show that they no longer drift. The offset, substrate and supply-step benches do not do this yet.
+     - Open. No bench presets the electrode capacitors yet. The substrate and supply-step shifts are differences of two runs whose electrodes move alike, and each run is read from the low-pass input at zero load current (design notes, load-line reading), which does not wait for the electrodes either.
      - Listed in signoff/pending (electrode_settling)
    * - C2
      - Continuous bounce rectifies in the pseudo-resistors and moves the common level of vgp and vgn over about 70 ms, far longer than a substrate run, so the run measures vg at its reset level.
      - Can hide a tail that cuts off in every bounce trough
-     - Open. The substrate bench must start from the vg common level at which the mean current into vgp and vgn is zero with the bounce applied.
+     - Open. The substrate bench must start from the vg common level at which the mean current into vgp and vgn is zero with the bounce applied, and print the leftover current. It still starts from the reset level.
      - Listed in signoff/pending (substrate_vg_level)
    * - C3
      - No gain row has the electrode offset at the input, so a low output that clips near its NMOS stack passes every row while the ECG peak is lost.
      - Hides clipping at ss_cold
-     - The function_offset bench measures the gain between +15 and +25 mV and between -15 and -25 mV differential, held to the function limits in rows of the project's own configuration. The trimmed-gain bench does not do this yet.
-     - function_offset_positive, function_offset_negative; gain_trim listed in signoff/pending (gain_trim_offset)
+     - The function_offset bench measures the gain between +15 and +25 mV and between -15 and -25 mV differential at code 16, held to the function limits in rows of the project's own configuration. `make gain-offset` measures the same gains at the code that the trim routine chooses at each of the twelve trim points (design notes, gain across the offset at the trim points).
+     - function_offset_positive, function_offset_negative; make gain-offset
    * - C4
      - The pin range allowed 50 mV between the inputs, twice what the outputs can carry, and "+20 mV" on each electrode could mean no differential input at all.
      - Clipped ECG in use; benches miss signal-dependent errors
@@ -128,13 +128,13 @@ One reviewer read the specification and the changed plan and worked cases agains
    * - R13
      - With the core extracted, the other n-well tie cannot be made from the same netlist.
      - Mixes views
-     - The tie is compared on the schematic at every corner by two study decks with a core of their own, which signoff keeps (design notes, the other n-well tie under signoff). The core was drawn with the pair's well on its source before this comparison had run.
-     - make well-tie; signoff/pending (well_tie)
+     - The tie is compared on the schematic at every corner by two study decks with a core of their own, which signoff keeps (design notes, the other n-well tie under signoff). The core was drawn with the pair's well on its source, and `make well-tie` on the tree of commit 4b0f613 gave the smaller shift for that tie at every corner (7.4, 4.6 and -6.8 uV against 9.3, -35.0 and -8.2 uV on vdd).
+     - make well-tie
    * - R14
      - gain_trim repeats its code runs at each of its 12 points, 72 to 180 CPU-minutes.
      - Fails CI time
-     - Each gain reading is one 1.45 ms run from reset with the low-pass starting at the common mode, reading both signs and extrapolating three whole periods of each to the settled output (design notes, settled outputs from short runs).
-     - The function bench now reads its gain the same way from three runs of 1.05 ms, after its long runs had agreed with the extrapolation to 0.09 to 0.32% at the three corners (design notes, settled outputs from short runs); tests/test_measure.py; CI run time printed by .ci/run. With the extracted core the 12 points cost about 6 CPU-hours, so they run outside CI as make gain-trim (design notes, bench cost), and signoff/pending keeps gain_trimmed open
+     - Each gain reading is one 1.45 ms run from reset on the event-driven logic, read before and after the input turns from +5 to -5 mV from the low-pass input at zero load current (design notes, load-line reading).
+     - gain_trim runs in CI at its twelve points; its run time is in the bench cost table that .ci/run prints
    * - R15
      - A deck that keeps the larger signed value of two bounce phases prints +30 uV where the other phase gave -270 uV.
      - Hides a failing phase
@@ -307,3 +307,68 @@ After both were built, one reviewer read the specification, the changed plan and
      - startup at every corner
 
 The reviewer did not simulate the OTA, its loop or the whole amplifier, ran no mismatch, and did not check the capnet q-driven timers or the 1/192 current split at picoampere levels.
+
+Review of the drawn design and of the bench cost
+------------------------------------------------
+
+One reviewer read the landed netlists, benches and notes of commit 9cce8c4 and ran the noise bench, per-device noise and OTA operating points at each corner (D1 to D5). A second reviewer read the plan's change to the OTA and the bench-cost work and worked the loops and budgets by hand (D6 to D10). The OTA's redesign takes up D1, D2, D3, D5, D6, D7 and D10, and they are open until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Noise at 10 kHz is 62 nV/rtHz at tt and 73.2 at ff_hot, the input pair's power 62% flicker, and the folding sinks out-gain the pair.
+     - Fails noise at ff_hot
+     - Open, with the OTA's redesign.
+     - noise at every corner; signoff/pending
+   * - D2
+     - At 1.08 V the folded stage's stacks leave 0.53 V for 0.50 V of swing, and its biases come from resistor drops that do not track vdsat.
+     - Fails supply_step, hides clipping
+     - Open, with the OTA's redesign.
+     - benches/blocks/core_tb.sp prints the stack margins; signoff/pending (ota_swing_gain)
+   * - D3
+     - The kit's Magic rules extract no n-well junction, so the pair's well is missing from the extracted core.
+     - Weakens substrate and supply_step
+     - Open, with the OTA's redesign and redraw.
+     - Not yet covered
+   * - D4
+     - supply_step reads 0.1 to 0.4 ms after its step while the vg common level, the holds and the electrodes are still moving.
+     - Can pass supply_step for the wrong reason
+     - Partly met. The holds no longer matter, because each run is read from the low-pass input at zero load current (design notes, load-line reading). The vg common level and the electrodes are not preset, and no leftover current is printed.
+     - supply_step at every corner; signoff/pending (electrode_settling, slow_node_presets)
+   * - D5
+     - The pseudo-resistor strings ride vss while vg is clean, so they rectify the bounce.
+     - Can fail substrate
+     - Open, with the OTA's redesign.
+     - Not yet covered
+   * - D6
+     - Miller capacitors sized for the chopping loop leave the reset loop and the common-mode loop short of 45 degrees.
+     - Fails stability_reset in the new OTA
+     - Open, with the OTA's redesign.
+     - stability and stability_reset at every corner
+   * - D7
+     - Sinks of 3.5 uA cut off a cascode at every chopper edge above about 15 mV of offset, and the noise budget was not built from the measured terms.
+     - Fails function_offset and noise in the new OTA
+     - Open, with the OTA's redesign.
+     - function_offset and noise at every corner
+   * - D8
+     - Twelve bounced runs, gain_trim and start-up add up to about 19,000 CPU-s, with no target for the bounced millisecond.
+     - Fails CI time
+     - The bounce now covers only 0.35 ms of each run, the read window and 50 us before it. gain_trim runs in CI. .ci/run prints every bench's time from its own run (design notes, bench cost table). The other tie and the 15 to 25 mV gain at the twelve trim points are make targets with recorded tables.
+     - Bench cost table; make well-tie; make gain-offset
+   * - D9
+     - With co-simulated flops the delay cells have no delay and the bridges add 1 ns, a gain comparison cannot see the injection that sets the offset, and a preset 20 mV off drifts too slowly to be seen.
+     - Can hide offset and supply_step errors
+     - Only the flops are event-driven, and the delay cells and line drivers stay on transistors (design notes, event-driven flops). `make views` compares the two views on gain, one offset seed and supply_step at every corner (design notes, logic views compared). No slow node is preset.
+     - make views; function_logic at tt
+   * - D10
+     - The larger pair's well would be drawn with a tie that no run has compared, a class-A output stage can rectify the bounce, and the bench-cost checks would be validated on a core about to be replaced.
+     - Can fail substrate in the new OTA
+     - Open, with the OTA's redesign. The bench-cost checks must be rerun on the new core.
+     - Not yet covered

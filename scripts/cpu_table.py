@@ -10,15 +10,20 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def bench_seconds(folder):
-    """Return {bench: (runs, seconds, runs without a time)} from every run.log under folder/spec."""
+    """Return {bench: (runs, seconds, runs without a time)} from every run folder under folder/spec.
+
+    A deck's run.log holds its ngspice time. A command bench runs ngspice itself
+    and keeps a log for each deck beside its run.log, so every log in the folder counts.
+    """
     table = defaultdict(lambda: [0, 0.0, 0])
     for log in sorted(Path(folder, "spec").glob("*/**/run.log")):
         bench = log.relative_to(Path(folder, "spec")).parts[0]
-        found = ELAPSED.findall(log.read_text(errors="replace"))
+        times = [float(found[-1]) for other in sorted(log.parent.glob("*.log"))
+                 if (found := ELAPSED.findall(other.read_text(errors="replace")))]
         row = table[bench]
         row[0] += 1
-        if found:
-            row[1] += float(found[-1])
+        if times:
+            row[1] += sum(times)
         else:
             row[2] += 1
     return {bench: tuple(row) for bench, row in table.items()}

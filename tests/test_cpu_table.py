@@ -32,3 +32,14 @@ def test_run_without_a_time_is_counted(tmp_path):
 def test_empty_folder_fails(tmp_path, capsys):
     assert cpu_table.main(["cpu_table.py", str(tmp_path)]) == 1
     assert cpu_table.main(["cpu_table.py"]) == 2
+
+
+def test_command_bench_logs_add_up(tmp_path):
+    print("cpu_table: a command bench with three ngspice logs")
+    write(tmp_path, "gain_trim", "tt_0_1.08", "gain_trimmed = 20.01\n")
+    folder = tmp_path / "spec" / "gain_trim" / "tt_0_1.08"
+    (folder / "trim_code0.log").write_text("Total elapsed time (seconds) = 90.5 \n")
+    (folder / "trim_code31.log").write_text("Total elapsed time (seconds) = 80 \n")
+    (folder / "trim_chosen.log").write_text("Total elapsed time (seconds) = 70 \n")
+    (folder / "post.log").write_text("nothing timed\n")
+    assert cpu_table.bench_seconds(tmp_path)["gain_trim"] == (1, 240.5, 0)
