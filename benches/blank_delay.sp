@@ -34,6 +34,7 @@ cwoan oan vss 20f
 
 .control
 tran 0.25u 320u 0 1u
+rusage trantime
 let clk_v = v(clk) - v(vss)
 let supply_v = v(vdd) - v(vss)
 meas tran supply find supply_v at=240u

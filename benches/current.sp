@@ -9,6 +9,7 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 .control
 * Average over the four whole periods after chopping starts at 0.6 ms
 tran 0.25u 1.0m 0 1u
+rusage trantime
 meas tran supply avg i(vsupply) from=0.6m to=1.0m
 let idd_ua = -supply * 1e6
 print idd_ua

@@ -20,6 +20,7 @@ set xtrtol=7
 alterparam signal=15m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff
@@ -31,6 +32,7 @@ wrdata lowpass_p15.dat lp load rise fall supply
 alterparam signal=-15m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff
@@ -42,6 +44,7 @@ wrdata lowpass_m15.dat lp load rise fall supply
 alterparam signal=25m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff
@@ -53,6 +56,7 @@ wrdata lowpass_p25.dat lp load rise fall supply
 alterparam signal=-25m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff

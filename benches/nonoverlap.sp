@@ -36,6 +36,7 @@ cwrsb rsb vss 30f
 .control
 * Chopping starts at the first falling clk edge after rs falls, about 0.6 ms
 tran 0.25u 0.76m 0 1u
+rusage trantime
 let supply_v = v(vdd) - v(vss)
 meas tran supply find supply_v at=700u
 let half = supply / 2

@@ -17,6 +17,7 @@ alterparam rsource=51k
 alterparam csource=47n
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 meas tran vout_w1 avg vdiff from=0.75m to=0.85m
 meas tran vout_w2 avg vdiff from=0.85m to=0.95m

@@ -23,6 +23,7 @@ alterparam ramp=1
 alterparam signal=20m
 reset
 tran 0.25u 3m 0 1u uic
+rusage trantime
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

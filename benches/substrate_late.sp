@@ -17,6 +17,7 @@ alterparam rsource=51k
 alterparam csource=47n
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff
@@ -33,6 +34,7 @@ alterparam bounce_start=0.7m
 alterparam bounce_delay=250n
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff

@@ -18,6 +18,7 @@ alterparam rsource=51k
 alterparam csource=47n
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff
@@ -33,6 +34,7 @@ alterparam bounce=0.4
 alterparam bounce_start=0.7m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff
@@ -45,6 +47,7 @@ wrdata lowpass_early.dat lp load rise fall supply
 alterparam bounce_delay=250n
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff

@@ -22,6 +22,7 @@ alterparam csource=47n
 alterparam step_time=0.65m
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff
@@ -32,6 +33,7 @@ wrdata lowpass_steady.dat lp load rise fall supply
 alterparam stepped=1
 reset
 tran 0.25u 1.05m 0 1u
+rusage trantime
 let vdiff = v(outp)-v(outn)
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-vdiff

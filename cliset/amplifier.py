@@ -20,6 +20,7 @@ alterparam signal_after=-5m
 alterparam turn=1.075m
 reset
 tran 0.25u 1.45m 0 1u
+rusage trantime
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-v(outp)+v(outn)
 let rise = v(xdut.pass_rise)-v(vss)
@@ -71,6 +72,7 @@ alterparam signal_after=-{level}m
 alterparam turn=1.075m
 reset
 tran 0.25u 1.45m 0 1u
+rusage trantime
 let lp = v(xdut.xamp.xpath.xchopout.lpp)-v(xdut.xamp.xpath.xchopout.lpn)
 let load = lp-v(outp)+v(outn)
 let rise = v(xdut.pass_rise)-v(vss)

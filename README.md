@@ -51,9 +51,11 @@ Figures from the CI run of commit a4844f6 (.ci/run in a fresh clone with ../shar
 
 ## Status
 
-The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. In the CI run of commit a4844f6 its gain at code 16 is 19.97 V/V at tt, and `doc/function_tt.png` shows that run's +25 mV transient (written by `scripts/plot_function.py` from the function bench's output file). The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by two gate pairs in each output, driven by four gate lines that ramp on MIM capacitors from unit mirrors of ibias, so no node switches fast away from the clock edges and the bench fixture needs time points only at the clock edges. Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The fixture places time points where the logic switches after each clock edge, because the kit's MOS model has no voltage limiting and a time step that spans a switching cascade ends in NaN.
+The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. `doc/function_tt.png` shows the +25 mV transient of the function bench at tt (written by `scripts/plot_function.py` from the bench's output file of a named run). The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by two gate pairs in each output, driven by four gate lines that ramp on MIM capacitors from unit mirrors of ibias. Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting.
 
-Rows still open are listed with their reasons in `signoff/pending`. The benches still cost more than planned, 123 to 154 CPU-s per simulated millisecond in the function bench (cpu_s_per_ms, signoff sim of the function bench at each corner), because the fixture's time points at each clock edge remain for the chopper logic's flops and the extracted core's coupling capacitors set half the cost of every step, so every bench reads its settled output from a few whole periods of a short run (design notes, time points after the timer rebuild). CI prints the time of every bench's runs from its own run. The noise misses at ff_hot and the supply step misses at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The trimmed-gain bench runs outside CI for its cost. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
+The long whole-amplifier benches run chopgen with its six flops on XSPICE's event-driven flop and every other cell on the kit's transistors (`build/chopgen/chopgen_event.spice`, written by `flow/event_view.py`). The supply-current, non-overlap and substrate benches and one function run at tt keep chopgen whole. The kit's MOS model has no voltage limiting, and a time step that spans a switching cascade ends in NaN, so the benches place time points where the logic switches after each clock edge (`benches/edges_gates.sp` and `benches/edges_flops.sp`). Outputs are read from the low-pass input while a blanking switch conducts, at zero load current, which settles within each half period, and not from the slow low-pass output (design notes, load-line reading).
+
+Rows still open are listed with their reasons in `signoff/pending`. A chopping millisecond still costs 73 to 82 CPU-s at tt in the function bench (cpu_s_per_ms, signoff sim with other runs beside it), against 60, and CI prints the time of every bench's runs from its own run. The noise and the supply step miss at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
 
 ## Pins
 
@@ -75,7 +77,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys, M
 
 ## Use
 
-Run the whole amplifier at typical and plot its output (written to `build/demo/function_tt.png`). Its three 1.05 ms runs take about 7 minutes on one core with the extracted core. The committed plot `doc/function_tt.png` is written from a named run by `make function-plot RUN=<run folder>`.
+Run the whole amplifier at typical and plot its output (written to `build/demo/function_tt.png`). Its three 1.05 ms runs take about 3 minutes on one core. The committed plot `doc/function_tt.png` is written from a named run by `make function-plot RUN=<run folder>`.
 
 ```
 make demo
@@ -87,7 +89,7 @@ Run the tests, which are the Python unit tests followed by `signoff run` on ever
 make test
 ```
 
-`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. `make crossings` runs them at the crossings of the ranges (ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and each end's transistors against the other end's resistors and capacitors), and the design notes record its figures. `make gain-trim` runs the trimmed-gain bench at its twelve points, which costs too much for CI. `make well-tie` runs the substrate bench on the schematic with the input pair's n-well on its source and on vdd, at tt, ss_cold and ff_hot, and prints both on one table. None of these targets is part of CI. `make logic-bench` runs the Icarus testbench of chopgen on its RTL and on its netlist, and `make chopgen-flow` places and routes chopgen with the stock OpenROAD flow and times it at the slow and fast corners (signoff runs both in CI as the logic and flow benches).
+`.ci/run` installs what the build needs, builds everything from source and calls `make test`. Each analog block also has a short testbench in `benches/blocks`, which `make blocks` runs at tt with plain ngspice. `make crossings` runs them at the crossings of the ranges (ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and each end's transistors against the other end's resistors and capacitors), and the design notes record its figures. `make gain-trim` runs the trimmed-gain bench alone at its twelve points, as CI does. `make gain-offset` reads the gain between 15 and 25 mV of both signs at the code chosen at each of the twelve trim points. `make views` runs the function, offset and supply-step benches on both views of chopgen at tt, ss_cold and ff_hot and prints them on one table. `make well-tie` runs the substrate bench on the schematic with the input pair's n-well on its source and on vdd, at tt, ss_cold and ff_hot, and prints both on one table. None of these targets is part of CI, although CI runs the trimmed-gain bench itself through signoff, and the design notes record the tables of the last three. `make logic-bench` runs the Icarus testbench of chopgen on its RTL and on its netlist, and `make chopgen-flow` places and routes chopgen with the stock OpenROAD flow and times it at the slow and fast corners (signoff runs both in CI as the logic and flow benches).
 
 The benches in `benches/` are plain ngspice decks that include `benches/fixture.sp`, which holds the supplies, the substrate resistor, the clock, reset and trim sources, the tester or electrode sources and the output loads. A deck changes the fixture's parameters with `alterparam` and `reset`, so a shift is always the difference of two runs of one deck.
 
