@@ -8,6 +8,8 @@ set xtrtol=7
 
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps after a clock edge can lie a few 1e-14 s apart
+set numdgt=15
 
 * Start every run from reset, so the low-pass starts at the common mode
 * Chopping starts at 0.6 ms. The gain is read from the low-pass input at zero load
@@ -15,11 +17,7 @@ set wr_vecnames
 * periods from 0.75 ms (benches/settled.py).
 alterparam signal=5m
 reset
-stop when time > 0.6m
 tran 0.25u 1.05m 0 1u
-rusage trantime
-delete all
-resume
 rusage trantime
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2-v(vss)
@@ -39,11 +37,7 @@ let supply = v(vdd)-v(vss)
 wrdata lowpass_plus.dat lp load rise fall supply
 alterparam signal=-5m
 reset
-stop when time > 0.6m
 tran 0.25u 1.05m 0 1u
-rusage trantime
-delete all
-resume
 rusage trantime
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2-v(vss)
@@ -63,11 +57,7 @@ let supply = v(vdd)-v(vss)
 wrdata lowpass_minus.dat lp load rise fall supply
 alterparam signal=25m
 reset
-stop when time > 0.6m
 tran 0.25u 1.05m 0 1u
-rusage trantime
-delete all
-resume
 rusage trantime
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2-v(vss)
@@ -75,6 +65,14 @@ meas tran cm_plus25_w1 avg vcm from=0.75m to=0.85m
 meas tran cm_plus25_w2 avg vcm from=0.85m to=0.95m
 meas tran cm_plus25_w3 avg vcm from=0.95m to=1.05m
 wrdata function.dat vdiff vcm
+
+* Time the reset part alone, for the cost of a chopping millisecond
+* A run stopped at 0.6 ms and resumed stopped 11 ns into the next clk edge but
+* one at ss_cold and ff_hot, so the reset part is run on its own instead.
+alterparam signal=5m
+reset
+tran 0.25u 0.6m 0 1u
+rusage trantime
 
 * Report the input resistance behind which the gain is read
 * Each transient keeps its measures in its own plot, tran1 to tran3 in run order.

@@ -9,6 +9,8 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 .control
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps after a clock edge can lie a few 1e-14 s apart
+set numdgt=15
 * Read a quiet run behind +20 mV electrodes
 * Chopping starts at 0.6 ms. Each output is read from the low-pass input at zero load
 * current over the six whole half periods from 0.75 to 1.05 ms (benches/shift.py).

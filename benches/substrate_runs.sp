@@ -9,6 +9,8 @@ set xtrtol=7
 
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps after a clock edge can lie a few 1e-14 s apart
+set numdgt=15
 
 * Read a quiet run behind +20 mV electrodes
 * Chopping starts at 0.6 ms. Each output is read from the low-pass input at zero load

@@ -9,6 +9,8 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 .control
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps after a clock edge can lie a few 1e-14 s apart
+set numdgt=15
 * Keep the default trtol with the event-driven flops in the deck
 set xtrtol=7
 

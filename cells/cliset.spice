@@ -2,27 +2,32 @@
 
 .subckt cliset inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0
 
-* logic and blanking timer
-xlogic clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen
-xblank clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
-
 * signal path
 xamp inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass_rise pass_fall passb_rise passb_fall ibias vdd vss amplifier
+
+* blanking timer
+xblank clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
+
+* logic, placed last so that a mismatch seed draws the same values for the
+* analog cells whichever view of chopgen is simulated
+xlogic clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen
 
 .ends cliset
 
 .subckt cliset_event inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0
 
-* logic with event-driven flops, and blanking timer
-xlogic clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
-+ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen_event
-xblank clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
-
 * signal path
 xamp inp inn outp outn agnd p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
 + tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 pass_rise pass_fall passb_rise passb_fall ibias vdd vss amplifier
+
+* blanking timer
+xblank clk pass_rise pass_fall passb_rise passb_fall ibias vdd vss blank
+
+* logic with event-driven flops, placed last as in cliset
+xlogic clk rst_n trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b q1 q1b q2 q2b rs rsb
++ tr4 tr3 tr2 tr1 tr0 trb4 trb3 trb2 trb1 trb0 vdd vss chopgen_event
 
 .ends cliset_event
 

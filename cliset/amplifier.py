@@ -14,6 +14,7 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 alterparam code={code}
 alterparam signal=5m
 alterparam signal_after=-5m
@@ -66,6 +67,8 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps a few 1e-14 s apart after a clock edge repeat at the default precision
+set numdgt=15
 alterparam code={code}
 alterparam signal={level}m
 alterparam signal_after=-{level}m

@@ -178,20 +178,22 @@ ANALYSIS_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)", re.M)
 def cpu_s_per_ms(log, runs, chopping_ms):
     """Return the CPU seconds per chopping millisecond.
 
-    Each run prints its transient analysis time twice, when chopping starts and
-    at its end, and the cost is the difference over the chopping time.
+    The log holds the transient analysis times of runs that chop for chopping_ms
+    after reset, then that of one run through the reset part alone, which is taken
+    off each.
     """
     times = ANALYSIS_TIME.findall(log)
-    if len(times) != 2 * runs:
-        raise ValueError(f"expected {2 * runs} transient analysis times in the log, found {len(times)}")
+    if len(times) != runs + 1:
+        raise ValueError(f"expected {runs + 1} transient analysis times in the log, found {len(times)}")
     seconds = [float(t) for t in times]
     _finite(seconds, "analysis times")
     if chopping_ms <= 0:
         raise ValueError("the chopping time must be positive")
-    spans = [end - start for start, end in zip(seconds[0::2], seconds[1::2])]
-    if any(span <= 0 for span in spans):
-        raise ValueError(f"a run's time at its end must exceed its time when chopping starts: {seconds}")
-    return sum(spans) / (runs * chopping_ms)
+    *whole, reset = seconds
+    if any(run <= reset for run in whole):
+        raise ValueError(f"a whole run must take longer than its reset part alone: {seconds}")
+    return sum(run - reset for run in whole) / (runs * chopping_ms)
+
 
 HALF_PERIOD = CHOPPER_PERIOD / 2
 
@@ -206,8 +208,8 @@ def conducting_means(time, signal, load, conducting, start, stop, half_period=HA
     if count < 3 or any(len(column) != count for column in (signal, load, conducting)):
         raise ValueError("time, signal, load and conducting need equal lengths of three samples or more")
     _finite(list(time) + list(signal) + list(load), "samples")
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise ValueError("time must increase")
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise ValueError("time must not decrease")
     if any(not isinstance(flag, bool) for flag in conducting):
         raise ValueError("conducting must hold True or False for every sample")
     if not (time[0] <= start < stop <= time[-1]):

@@ -361,6 +361,8 @@ Icarus through d_cosim was not kept, although it runs the kit's own Verilog mode
 
 With the event-driven flops a run costs about 3.3 Newton iterations a time point, and matrix loading and factoring take about equal shares (2.7 ms each an iteration at tt, 2,636 equations). The time points are not what sets the cost, because a run with 27% fewer points took as long. In signoff sim of the function bench at tt the chopping part cost 82 s a millisecond, against 35 s a millisecond in reset, and the gain was 19.9963 V/V. That is 1.5 times cheaper than before, and still above 60 s.
 
+That first function bench timed the reset part by stopping each run at 0.6 ms and resuming it. At ss_cold and ff_hot its runs then stopped with "Timestep too small" 11 ns into the second clk edge after resuming (at 0.700011 and 0.650011 ms, in `make views` on the tree of commit 01c6d05), in every run at ss_cold and in two of three at ff_hot. The same deck without the stop went through at ss_cold, and no bench that runs its transients whole has stopped on the event-driven flops (gain_trim's 36 runs, supply_step, offset and startup at every corner in the CI run of commit 5beb4d4). The function bench now runs its reset part once more on its own and takes its time off each run's.
+
 Bench cost table
 ----------------
 
@@ -505,6 +507,84 @@ At larger outputs the line is less straight. At ss_cold, runs of 3.9 ms from res
 There is no extrapolation in time, but the intercept lies beyond the measured half periods along the load line. The last two half periods of the window read 1.4% (ff_hot) to 3.1% (ss_cold) short of it at +-5 mV, and every bench prints this carried part. The method's own error at these levels is under 0.007% of the output, so the function gain, whose row allows +-4.5%, leans on the load line for far less than a tenth of its limit. For the shifts of substrate and supply_step the carried part of each run is some hundreds of uV at the input, and the two runs' carried parts differ by tens of uV, against rows of 100 and 10 uV. The method's error there has not been checked against a long run.
 
 The common mode of the function bench is still read from three whole periods of the output and carried to its final value (cliset.measure.settled_series). That remainder is printed, and it is about 1 mV at +25 mV against a row of +-20 mV. The offset bench keeps the same window reading of the output, with its ripple floor, and the electrode drop carried on from its slope.
+
+Gain across the offset at the trim points
+-----------------------------------------
+
+`make gain-offset` runs benches/gain_offset.py at the twelve trim points. At each point it reads codes 0 and 31 at 27 C and 1.2 V, chooses the code as a tester would, and reads the gain between +15 and +25 mV and between -15 and -25 mV at that code and at the point's supply and temperature. Each level pair is one 1.45 ms run that turns from one sign to the other at 1.075 ms, read from the low-pass input at zero load current before and after the turn. At +-25 mV a turned run reads up to 0.39% off a long run (see the entry on the load-line reading), which is within a tenth of the rows' +-4.5%. The run on the trees of commits 4b0f613 to 01c6d05, which differ for these runs only in the run times they print (11 points, and the ff_hot point at 70 C and 1.32 V run again after the fix below), chose code 16 at every point and gave these gains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - vdd (V)
+     - +15 to +25 mV (V/V)
+     - -15 to -25 mV (V/V)
+   * - tt
+     - 0
+     - 1.08
+     - 19.972
+     - 19.974
+   * - tt
+     - 0
+     - 1.32
+     - 19.994
+     - 20.002
+   * - tt
+     - 70
+     - 1.08
+     - 19.798
+     - 19.847
+   * - tt
+     - 70
+     - 1.32
+     - 19.978
+     - 19.984
+   * - ss_cold
+     - 0
+     - 1.08
+     - 19.918
+     - 19.862
+   * - ss_cold
+     - 0
+     - 1.32
+     - 20.005
+     - 20.014
+   * - ss_cold
+     - 70
+     - 1.08
+     - 19.921
+     - 19.919
+   * - ss_cold
+     - 70
+     - 1.32
+     - 19.993
+     - 20.003
+   * - ff_hot
+     - 0
+     - 1.08
+     - 19.909
+     - 19.931
+   * - ff_hot
+     - 0
+     - 1.32
+     - 19.982
+     - 19.989
+   * - ff_hot
+     - 70
+     - 1.08
+     - 19.259
+     - 19.403
+   * - ff_hot
+     - 70
+     - 1.32
+     - 19.935
+     - 19.944
+
+Every point holds the function limits of 19.1 to 20.9 V/V. The least margin is at ff_hot, 70 C and 1.08 V, where the output reads 491.0 mV at +25 mV against 497.4 mV at tt, so the output starts to compress at a hot, low supply. The end codes read 20.999 and 19.131 V/V at tt, 21.005 and 19.140 at ss_cold, and 20.979 and 19.110 at ff_hot. The twelve points took about 7,100 CPU-s, with the failed first attempt.
+
+The first attempt at ff_hot, 70 C and 1.32 V stopped in the reading with "time must increase". ngspice's steps after a clock edge were a few 1e-14 s apart, and wrdata's default precision printed them as one time. Every deck that writes a record now sets numdgt to 15, and the reading takes repeated time stamps.
 
 Supply step at ff_hot
 ---------------------

@@ -232,12 +232,12 @@ def test_settled_series_within_its_ripple():
         measure.settled_series([0.0, 3e-6, 0.0], floor=2e-6)
 
 
-LOG = ("tran\nTransient analysis time = 10.5\nx\nTransient analysis time = 30.5\n"
-       "Transient analysis time = 4.0 \nTransient analysis time = 24.5 \n")
+LOG = ("tran\nTransient analysis time = 30.5\nx\nTransient analysis time = 31.0\n"
+       "Transient analysis time = 10.5 \n")
 
 
 def test_cpu_per_millisecond():
-    # Runs of 20 and 20.5 s from the start of chopping, 0.5 ms each
+    # Runs of 20 and 20.5 s beyond the reset part's 10.5 s, 0.5 ms of chopping each
     assert measure.cpu_s_per_ms(LOG, 2, 0.5) == pytest.approx(40.5)
 
 
@@ -248,8 +248,8 @@ def test_cpu_per_millisecond_counts_runs():
         measure.cpu_s_per_ms("Transient analysis time = slow\n", 1, 1.0)
     with pytest.raises(ValueError):
         measure.cpu_s_per_ms(LOG, 2, 0.0)
-    # An end time below its start time is a garbled log
-    with pytest.raises(ValueError, match="exceed"):
+    # A whole run shorter than the reset part alone is a garbled log
+    with pytest.raises(ValueError, match="longer"):
         measure.cpu_s_per_ms(LOG.replace("30.5", "9.5"), 2, 0.5)
 
 
@@ -322,3 +322,15 @@ def test_lowpass_reading_from_record():
     assert measure.lowpass_reading(swapped, 13 * 50e-6, time[-1]) == pytest.approx(0.1, abs=1e-12)
     with pytest.raises(ValueError, match="lacks supply"):
         measure.lowpass_reading({k: v for k, v in columns.items() if k != "supply"}, 13 * 50e-6, time[-1])
+
+
+def test_load_line_reading_takes_repeated_time_stamps():
+    # Steps a few 1e-14 s apart print as one time at wrdata's precision
+    time, signal, load, conducting = load_line_run()
+    doubled = [time[0]] + time
+    reading = measure.load_line_reading(doubled, [signal[0]] + signal, [load[0]] + load, [conducting[0]] + conducting,
+                                        13 * 50e-6, time[-1])
+    assert reading == pytest.approx(0.1, abs=1e-12)
+    backwards = time[:10] + [time[8]] + time[11:]
+    with pytest.raises(ValueError, match="not decrease"):
+        measure.load_line_reading(backwards, signal, load, conducting, 13 * 50e-6, time[-1])
