@@ -212,7 +212,9 @@ def conducting_means(time, signal, load, conducting, start, stop, half_period=HA
         raise ValueError("time must not decrease")
     if any(not isinstance(flag, bool) for flag in conducting):
         raise ValueError("conducting must hold True or False for every sample")
-    if not (time[0] <= start < stop <= time[-1]):
+    # Allow the window's ends a part per million of a half period, for times printed short
+    slack = 1e-6 * half_period
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
         raise ValueError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
 
     # Weight each sample by its share of the time axis
@@ -220,7 +222,6 @@ def conducting_means(time, signal, load, conducting, start, stop, half_period=HA
     weights = [b - a for a, b in zip(edges, edges[1:])]
 
     # Average each whole half period inside the window
-    slack = 1e-6 * half_period
     first = math.ceil((start - slack) / half_period)
     last = math.floor((stop + slack) / half_period)
     rows = []

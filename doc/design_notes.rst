@@ -361,51 +361,108 @@ Icarus through d_cosim was not kept, although it runs the kit's own Verilog mode
 
 With the event-driven flops a run costs about 3.3 Newton iterations a time point, and matrix loading and factoring take about equal shares (2.7 ms each an iteration at tt, 2,636 equations). The time points are not what sets the cost, because a run with 27% fewer points took as long. In signoff sim of the function bench at tt the chopping part cost 82 s a millisecond, against 35 s a millisecond in reset, and the gain was 19.9963 V/V. That is 1.5 times cheaper than before, and still above 60 s.
 
-That first function bench timed the reset part by stopping each run at 0.6 ms and resuming it. At ss_cold and ff_hot its runs then stopped with "Timestep too small" 11 ns into the second clk edge after resuming (at 0.700011 and 0.650011 ms, in `make views` on the tree of commit 01c6d05), in every run at ss_cold and in two of three at ff_hot. The same deck without the stop went through at ss_cold, and no bench that runs its transients whole has stopped on the event-driven flops (gain_trim's 36 runs, supply_step, offset and startup at every corner in the CI run of commit 5beb4d4). The function bench now runs its reset part once more on its own and takes its time off each run's.
+That first function bench timed the reset part by stopping each run at 0.6 ms and resuming it. At ss_cold and ff_hot its runs then stopped with "Timestep too small" 11 ns into the second clk edge after resuming (at 0.700011 and 0.650011 ms, in `make views` on the tree of commit 01c6d05), in every run at ss_cold and in two of three at ff_hot. The same deck without the stop went through at ss_cold, and no bench that runs its transients whole has stopped on the event-driven flops (gain_trim's 36 runs, function_offset, supply_step and startup at every corner and offset's 20 samples at tt in the CI run of commit 5beb4d4, and every run of `make views`). The function bench now runs its reset part once more on its own and takes its time off each run's.
+
+Logic views compared
+--------------------
+
+`make views` (scripts/views.py) runs the function, offset and supply-step benches on the event-driven flops, as committed, and on copies that keep chopgen whole on transistors with the edge points of benches/edges_flops.sp. signoff sim takes no single sample, so the offset bench runs seeds 1 and 2 on both views. The first run of the target showed that one seed drew different mismatch on the two views, because chopgen came first in the top level and its transistor count differs between them, which moved every later draw. The logic is now the last instance of both top levels, so the analog cells draw alike. The run on the tree committed as f0d4d73 gave this table, with four signoff sims at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Event-driven flops
+     - Transistors
+   * - function gain (V/V)
+     - tt
+     - 19.9893
+     - 19.9894
+   * - function gain (V/V)
+     - ss_cold
+     - 19.9930
+     - 19.9931
+   * - function gain (V/V)
+     - ff_hot
+     - 19.9483
+     - 19.9482
+   * - offset, seeds 1 and 2 (uV)
+     - tt
+     - -0.074, -0.054
+     - -0.067, -0.056
+   * - offset, seeds 1 and 2 (uV)
+     - ss_cold
+     - 0.028, 0.095
+     - -0.016, 0.041
+   * - offset, seeds 1 and 2 (uV)
+     - ff_hot
+     - -0.037, 0.884
+     - -0.035, 0.892
+   * - supply_step (uV)
+     - tt
+     - 2.232
+     - 1.923
+   * - supply_step (uV)
+     - ss_cold
+     - -4.627
+     - -2.366
+   * - supply_step (uV)
+     - ff_hot
+     - -15.71
+     - -15.90
+
+The gains agree to 0.0001 V/V and the offsets to 0.06 uV, against a row of +-20 uV. The supply-step shifts agree to 0.3 uV at tt and ff_hot and differ by 2.3 uV at ss_cold, against a row of +-10 uV. At ss_cold each run carries about 500 uV along its load line (see the entry on the load-line reading), so that difference lies within what the reading of a shift is known to. The event-driven runs took 128 to 472 s and the transistor runs 122 to 523 s of ngspice time each, with the machine shared.
 
 Bench cost table
 ----------------
 
-The table gives each CI bench's run time in the CI run of commit d135ecb on 8 cores, which took 3,606 s in all. Each ngspice run is single-threaded and signoff ran at most eight at once, so a run's time from the writing of its deck to the last line of its log is close to its CPU time. That run's decks printed no time of their own, so the times are taken from the files, and the benches now print ngspice's total run time for the table that .ci/run prints.
+.ci/run prints the cost of every bench from its own run (scripts/cpu_table.py). The CPU column adds up each transient's own time as ngspice prints it, which is process CPU time, and the elapsed column adds up each run's wall time ("Total elapsed time" from ngspice's rusage). The table below comes from the CI run of commit 5beb4d4, in which the decks printed only their wall time, so both columns are wall time. Other simulations ran beside it, with up to 14 ngspice runs on the 8 cores, so its times are longer than the same runs take alone. A trimmed-gain run took about 380 s there, against about 80 to 140 s for a 1.45 ms run alone on a quiet machine (scratch runs in the entry on the load-line reading). That CI run took 4,547 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Time (s)
+     - Elapsed (s)
+   * - gain_trim
+     - 12 points, 36 ngspice runs
+     - 13,812
    * - offset
      - 20
-     - 4,591
+     - 4,388
    * - substrate
      - 3
-     - 4,115
+     - 3,552
    * - substrate_late
      - 3
-     - about 4,300
-   * - function
-     - 3
-     - 2,313
+     - 2,961
    * - startup
      - 3
-     - 2,203
+     - 1,618
    * - function_offset
      - 3
-     - 2,126
+     - 1,466
+   * - function_logic
+     - 1
+     - 781
    * - supply_step
      - 3
-     - 1,476
+     - 662
+   * - function
+     - 3
+     - 613
    * - current
      - 1
-     - 189
+     - 238
    * - noise, nonoverlap, stability, stability_reset, blank_delay
      - 15
-     - 194
+     - 266
    * - total
-     - 54
-     - about 21,500
+     - 69
+     - about 30,400
 
-This is about 1.8 times the budget of about 12,000 CPU-s, and on a 2-core machine the run would take about three hours. The substrate benches and the offset samples are the first to shorten, and the trimmed-gain bench (about 6,500 CPU-s at this cost) stays outside CI until they are.
+Even at half these times the total is above the budget of about 12,000 CPU-s, and the trimmed gain alone is about a third of it. The substrate benches keep chopgen whole on transistors, and their bounced runs are the most expensive runs per millisecond.
 
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
@@ -504,7 +561,7 @@ The reading was checked against runs long enough to settle (2.6 to 3.8 ms, where
 
 At larger outputs the line is less straight. At ss_cold, runs of 3.9 ms from reset settled to 0.29982 V at +15 mV and 0.49878 V at +25 mV, and the reading from 0.65 to 1.05 ms of the same runs was 0.255% and 0.198% high. The gain between them reads 19.918 V/V against 19.896 V/V from the long runs, 0.11% apart. A run that turns from +25 to -25 mV at 1.075 ms and is read from 1.1 to 1.45 ms carries the line about twice as far, and read -0.50072 V against -0.49875 V after 4.6 ms, 0.39% off. The function_offset bench therefore reads each level in its own run from reset. The trimmed-gain runs keep their turn from +5 to -5 mV, because at these levels the same check at ss_cold read -0.099917 V after the turn against -0.099965 V after 4.6 ms, and the gain 19.9881 V/V against 19.9929 V/V, 0.024% apart against a row of +-1%.
 
-There is no extrapolation in time, but the intercept lies beyond the measured half periods along the load line. The last two half periods of the window read 1.4% (ff_hot) to 3.1% (ss_cold) short of it at +-5 mV, and every bench prints this carried part. The method's own error at these levels is under 0.007% of the output, so the function gain, whose row allows +-4.5%, leans on the load line for far less than a tenth of its limit. For the shifts of substrate and supply_step the carried part of each run is some hundreds of uV at the input, and the two runs' carried parts differ by tens of uV, against rows of 100 and 10 uV. The method's error there has not been checked against a long run.
+There is no extrapolation in time, but the intercept lies beyond the measured half periods along the load line. The last two half periods of the window read 1.4% (ff_hot) to 3.1% (ss_cold) short of it at +-5 mV, and every bench prints this carried part. The method's own error at these levels is under 0.007% of the output, so the function gain, whose row allows +-4.5%, leans on the load line for far less than a tenth of its limit. For the shifts of substrate and supply_step the carried part of each run is some hundreds of uV at the input, and the two runs' carried parts differ by tens of uV, against rows of 100 and 10 uV. The method's error there has not been checked against a long run. The readings move the shifts a long way. In the CI run of commit 5beb4d4 substrate read -1.73, -1.70 and -6.44 uV at tt, ss_cold and ff_hot, and substrate_late -1.72, -3.94 and -6.47 uV, where the CI run of commit d135ecb, extrapolating five periods of the low-pass output, read 33.8, 7.58 and 20.87 uV and 40.2, 20.13 and 24.34 uV. Neither pair of figures is shown to be the settled shift.
 
 The common mode of the function bench is still read from three whole periods of the output and carried to its final value (cliset.measure.settled_series). That remainder is printed, and it is about 1 mV at +25 mV against a row of +-20 mV. The offset bench keeps the same window reading of the output, with its ripple floor, and the electrode drop carried on from its slope.
 

@@ -334,3 +334,11 @@ def test_load_line_reading_takes_repeated_time_stamps():
     backwards = time[:10] + [time[8]] + time[11:]
     with pytest.raises(ValueError, match="not decrease"):
         measure.load_line_reading(backwards, signal, load, conducting, 13 * 50e-6, time[-1])
+
+
+def test_load_line_window_may_end_at_a_time_printed_short():
+    time, signal, load, conducting = load_line_run()
+    short = time[:-1] + [time[-1] - 1e-12]
+    assert measure.load_line_reading(short, signal, load, conducting, 13 * 50e-6, time[-1]) == pytest.approx(0.1, abs=1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        measure.load_line_reading(short, signal, load, conducting, 13 * 50e-6, time[-1] + 1e-9)
