@@ -1,5 +1,6 @@
 """ngspice runs for command benches"""
 
+import math
 import os
 import re
 import subprocess
@@ -102,3 +103,13 @@ def printed(log, name):
         return float(found[-1])
     except ValueError:
         raise SimulationError(f"{name} printed as {found[-1]!r}, not a number") from None
+
+
+def last_printed(text, name):
+    """Return the last finite value printed on a line of its own as 'name = value', or None."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        return None
+    return value if math.isfinite(value) else None

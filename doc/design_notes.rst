@@ -357,6 +357,8 @@ Scratch runs (the decks are not kept) of one +5 mV function run, 1.05 ms, each a
 
 So the flops were the stop in reset, and the stop that is left comes from the gates and drivers that switch 10 to 13 ns into each edge, where one step spans their cascade as described under solver settings. The benches on the event-driven flops carry the three gate points (benches/edges_gates.sp), and the step limit stays at 1 us. ngspice lowers trtol from 7 to 1 whenever a deck holds XSPICE devices, which put up to three times the time points into the runs, so these benches set xtrtol=7 and run at the same trtol as every other bench.
 
+The first event-driven view never left reset, and the supply dropped by about 0.2 V at the release of rst_n. Its bridge wrote the flop's reset input onto an event node named reset_b, and ngspice's node names ignore case, so that node was the subcircuit's analog pin RESET_B. The event nodes now have names of their own (clock_event, data_event, reset_event).
+
 Icarus through d_cosim was not kept, although it runs the kit's own Verilog models of the flops. Its library can run once in an ngspice process. In signoff sim of the function bench at tt the first run read 80.41 mV, and the second and third printed "This VVP simulation has already run and can not be reused" and read 0 V, because the logic never left reset. Most benches run two or more transients. XSPICE's d_dff has no such limit, and it runs the same function: a rising-edge flop with an active-low reset.
 
 With the event-driven flops a run costs about 3.3 Newton iterations a time point, and matrix loading and factoring take about equal shares (2.7 ms each an iteration at tt, 2,636 equations). The time points are not what sets the cost, because a run with 27% fewer points took as long. In signoff sim of the function bench at tt the chopping part cost 82 s a millisecond, against 35 s a millisecond in reset, and the gain was 19.9963 V/V. That is 1.5 times cheaper than before, and still above 60 s.
@@ -417,52 +419,65 @@ The gains agree to 0.0001 V/V and the offsets to 0.06 uV, against a row of +-20 
 Bench cost table
 ----------------
 
-.ci/run prints the cost of every bench from its own run (scripts/cpu_table.py). The CPU column adds up each transient's own time as ngspice prints it, which is process CPU time, and the elapsed column adds up each run's wall time ("Total elapsed time" from ngspice's rusage). The table below comes from the CI run of commit 5beb4d4, in which the decks printed only their wall time, so both columns are wall time. Other simulations ran beside it, with up to 14 ngspice runs on the 8 cores, so its times are longer than the same runs take alone. A trimmed-gain run took about 380 s there, against about 80 to 140 s for a 1.45 ms run alone on a quiet machine (scratch runs in the entry on the load-line reading). That CI run took 4,547 s.
+.ci/run prints the cost of every bench from its own run (scripts/cpu_table.py). The CPU column adds up each transient's own time as ngspice prints it, which is process CPU time, and the elapsed column adds up each run's wall time ("Total elapsed time" from ngspice's rusage). The table below comes from the CI run of commit e9bac6a on 8 cores, which took 2,191 s and ran nothing beside it. The logic and flow benches run no ngspice and have no time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
+     - CPU (s)
      - Elapsed (s)
    * - gain_trim
      - 12 points, 36 ngspice runs
-     - 13,812
-   * - offset
-     - 20
-     - 4,388
+     - 3,739
+     - 3,947
    * - substrate
      - 3
-     - 3,552
+     - 1,927
+     - 1,973
    * - substrate_late
      - 3
-     - 2,961
+     - 1,766
+     - 1,808
    * - startup
      - 3
-     - 1,618
+     - 1,347
+     - 1,352
+   * - offset
+     - 20
+     - 1,341
+     - 1,476
    * - function_offset
      - 3
-     - 1,466
-   * - function_logic
-     - 1
-     - 781
-   * - supply_step
-     - 3
-     - 662
+     - 1,290
+     - 1,387
    * - function
      - 3
-     - 613
+     - 1,152
+     - 1,248
+   * - supply_step
+     - 3
+     - 621
+     - 666
+   * - function_logic
+     - 1
+     - 459
+     - 483
    * - current
      - 1
-     - 238
-   * - noise, nonoverlap, stability, stability_reset, blank_delay
+     - 134
+     - 140
+   * - nonoverlap, noise, stability_reset, stability, blank_delay
      - 15
-     - 266
+     - 162
+     - 167
    * - total
-     - 69
-     - about 30,400
+     - 67
+     - 13,940
+     - 14,647
 
-Even at half these times the total is above the budget of about 12,000 CPU-s, and the trimmed gain alone is about a third of it. The substrate benches keep chopgen whole on transistors, and their bounced runs are the most expensive runs per millisecond.
+The total is about 16% over the budget of about 12,000 CPU-s, and on a 2-core machine the run would take about two hours. The trimmed gain is over a quarter of it, and the substrate benches, which keep chopgen whole on transistors, about another quarter. The earlier CI run of commit 5beb4d4 printed only wall time, with other simulations beside it (up to 14 ngspice runs on the 8 cores), and added up to about 30,400 s, the trimmed gain 13,812 s of it.
 
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
@@ -641,7 +656,7 @@ Gain across the offset at the trim points
 
 Every point holds the function limits of 19.1 to 20.9 V/V. The least margin is at ff_hot, 70 C and 1.08 V, where the output reads 491.0 mV at +25 mV against 497.4 mV at tt, so the output starts to compress at a hot, low supply. The end codes read 20.999 and 19.131 V/V at tt, 21.005 and 19.140 at ss_cold, and 20.979 and 19.110 at ff_hot. The twelve points took about 7,100 CPU-s, with the failed first attempt.
 
-The first attempt at ff_hot, 70 C and 1.32 V stopped in the reading with "time must increase". ngspice's steps after a clock edge were a few 1e-14 s apart, and wrdata's default precision printed them as one time. Every deck that writes a record now sets numdgt to 15, and the reading takes repeated time stamps.
+The first attempt at ff_hot, 70 C and 1.32 V stopped in the reading with "time must increase". ngspice's steps after a clock edge were a few 1e-14 s apart, and wrdata's default precision printed them as one time. Every deck that writes a record now sets numdgt to 15, and the reading takes repeated time stamps. In the CI run of commit 5beb4d4 the function_offset post stopped with "window 0.00065 to 0.00105 s lies outside the run, 0 to 0.00105 s", because its window end, given in ms and multiplied by 1e-3, came out a rounding step past the record's last time. The reading now allows a window's ends a part per million of a half period.
 
 Supply step at ff_hot
 ---------------------

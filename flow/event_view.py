@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """chopgen with event-driven flops"""
 
-import argparse
-import os
 import re
 import sys
+
+import netlist_spice
 
 FLOP = "sg13g2_dfrbpq_1"
 PINS = ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
@@ -36,16 +36,6 @@ class ViewError(Exception):
     pass
 
 
-def kit_pins(cells):
-    """Pins of the flop in the kit's SPICE library."""
-    with open(cells) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == FLOP:
-                return fields[2:]
-    raise ViewError(f"no .subckt {FLOP} in {cells}")
-
-
 def event_view(text, top, name):
     """Rename the subcircuit and put every flop on the event-driven model."""
     header = re.compile(rf"(?m)^\.subckt {re.escape(top)} ")
@@ -61,23 +51,18 @@ def event_view(text, top, name):
 
 
 def main():
-    kit_root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell")
-    arguments = argparse.ArgumentParser(description=__doc__)
-    arguments.add_argument("netlist", help="chopgen on kit cells, from netlist_spice.py")
-    arguments.add_argument("spice", help="SPICE subcircuit to write")
-    arguments.add_argument("--top", default="chopgen")
-    arguments.add_argument("--name", default="chopgen_event", help="name of the subcircuit written")
-    arguments.add_argument("--cells", default=os.path.join(kit_root, "spice/sg13g2_stdcell.spice"))
-    options = arguments.parse_args()
+    parser = netlist_spice.arguments(__doc__, "netlist", "chopgen on kit cells, from netlist_spice.py")
+    parser.add_argument("--name", default="chopgen_event", help="name of the subcircuit written")
+    options = parser.parse_args()
 
     try:
         print(f"event_view: reading {options.netlist}")
-        pins = kit_pins(options.cells)
+        pins = netlist_spice.read_kit_pins(options.cells).get(FLOP)
         if pins != PINS:
             raise ViewError(f"{FLOP} pins are {pins}, expected {PINS}")
         with open(options.netlist) as handle:
             text, flops = event_view(handle.read(), options.top, options.name)
-    except (ViewError, OSError) as error:
+    except (ViewError, netlist_spice.NetlistError, OSError) as error:
         print(f"event_view: error: {error}", file=sys.stderr)
         return 1
 

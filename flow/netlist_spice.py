@@ -145,14 +145,19 @@ def convert(text, top, kit_pins):
     return ports, instances
 
 
-def main():
+def arguments(description, source, source_help):
+    """Return the command line shared by the netlist writers: source, output, top and the kit's cells."""
     kit_root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell")
-    arguments = argparse.ArgumentParser(description=__doc__)
-    arguments.add_argument("verilog", help="gate netlist from Yosys")
-    arguments.add_argument("spice", help="SPICE subcircuit to write")
-    arguments.add_argument("--top", default="chopgen")
-    arguments.add_argument("--cells", default=os.path.join(kit_root, "spice/sg13g2_stdcell.spice"))
-    options = arguments.parse_args()
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument(source, help=source_help)
+    parser.add_argument("spice", help="SPICE subcircuit to write")
+    parser.add_argument("--top", default="chopgen")
+    parser.add_argument("--cells", default=os.path.join(kit_root, "spice/sg13g2_stdcell.spice"))
+    return parser
+
+
+def main():
+    options = arguments(__doc__, "verilog", "gate netlist from Yosys").parse_args()
 
     try:
         print(f"netlist_spice: reading {options.verilog}")

@@ -2,7 +2,6 @@
 """Event-driven and transistor logic views compared"""
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -11,6 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cliset.spice import last_printed  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VIEWS = ["event", "transistor"]
 FIGURES = {"function": "gain", "offset": "vos_uv", "supply_step": "shift_uv"}
@@ -22,26 +25,16 @@ SAMPLES = {"offset": 2}
 INSTANCE = re.compile(r"^(x\S*\s.*\s)cliset_event(\s*)$", re.M | re.I)
 EVENT_EDGES = ".include $ROOT/benches/edges_gates.sp"
 FLOP_EDGES = ".include $ROOT/benches/edges_flops.sp"
-CPU = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 class ViewError(RuntimeError):
     """A deck or configuration that cannot be turned into its transistor view."""
 
 
-def printed(text, name):
-    """Return the last finite value printed as 'name = value', or None."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-    try:
-        value = float(found[-1])
-    except (IndexError, ValueError):
-        return None
-    return value if math.isfinite(value) else None
-
-
-def cpu_seconds(text):
-    """Return the last time printed by rusage totalcputime, or None."""
-    found = CPU.findall(text)
+def elapsed_seconds(text):
+    """Return the last wall time printed by rusage totalcputime, or None."""
+    found = ELAPSED.findall(text)
     try:
         return float(found[-1])
     except (IndexError, ValueError):
@@ -117,16 +110,16 @@ def bench_name(bench, view):
 
 
 def read_point(run, figure):
-    """Return the figure and CPU time of one run folder, each None where missing."""
+    """Return the figure and elapsed time of one run folder, each None where missing."""
     post = run / "post.log"
     log = run / "run.log"
-    value = printed(post.read_text(errors="replace"), figure) if post.exists() else None
-    seconds = cpu_seconds(log.read_text(errors="replace")) if log.exists() else None
+    value = last_printed(post.read_text(errors="replace"), figure) if post.exists() else None
+    seconds = elapsed_seconds(log.read_text(errors="replace")) if log.exists() else None
     return value, seconds
 
 
 def run_case(config, folder, bench, view, corner):
-    """Run one bench on one view at one corner; return {point: (figure, CPU seconds)}."""
+    """Run one bench on one view at one corner; return {point: (figure, elapsed seconds)}."""
     name = bench_name(bench, view)
     out = folder / f"{bench}_{view}_{corner}"
     say(f"{bench} {view} {corner}: running")
@@ -187,13 +180,13 @@ def main():
                 print(f"{bench:12} {bench + '.' + figure:22} {point:18} {number(event, form[bench]):>10} "
                       f"{number(transistor, form[bench]):>10} {number(difference(event, transistor), form[bench]):>10}")
 
-    # Print the CPU time of every run
-    print(f"\n{'bench':12} {'view':12} {'corner':18} {'CPU (s)':>10}")
+    # Print the elapsed time of every run
+    print(f"\n{'bench':12} {'view':12} {'corner':18} {'elapsed (s)':>12}")
     for (bench, view, corner), results in found.items():
         for point, (_, seconds) in results.items():
             print(f"{bench:12} {view:12} {point:18} {number(seconds, '.0f'):>10}")
 
-    problems = [f"{bench} {view} {point}: no {'figure' if value is None else 'CPU time'} "
+    problems = [f"{bench} {view} {point}: no {'figure' if value is None else 'elapsed time'} "
                 f"(see {folder / f'{bench}_{view}_{corner}'})"
                 for (bench, view, corner), results in found.items()
                 for point, (value, seconds) in results.items() if value is None or seconds is None]

@@ -2,7 +2,6 @@
 """Input pair well tie under substrate bounce"""
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -10,6 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cliset.spice import last_printed  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TIES = {"source": "substrate_well_source", "vdd": "substrate_well_vdd"}
 FIGURES = ["shift_uv", "shift_out_early_uv", "shift_out_late_uv"]
@@ -34,16 +37,6 @@ def write_config(folder):
     return config
 
 
-def printed(text, name):
-    """Return the last finite value printed as 'name = value', or None."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-    try:
-        value = float(found[-1])
-    except (IndexError, ValueError):
-        return None
-    return value if math.isfinite(value) else None
-
-
 def run_case(config, folder, tie, corner):
     """Run one tie at one corner on the schematic and return its figures, or the problem."""
     print(f"{tie} {corner}: running", flush=True)
@@ -63,7 +56,7 @@ def read_case(folder, tie, corner, code):
     # Read the shifts from the post script and the time from ngspice
     post = run / "post.log"
     text = post.read_text(errors="replace") if post.exists() else ""
-    figures = {name: printed(text, name) for name in FIGURES}
+    figures = {name: last_printed(text, name) for name in FIGURES}
     log = run / "run.log"
     found = ELAPSED.findall(log.read_text(errors="replace")) if log.exists() else []
     figures["seconds"] = float(found[-1]) if found else None

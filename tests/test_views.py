@@ -3,6 +3,8 @@
 import importlib.util
 from pathlib import Path
 
+from cliset import spice
+
 import pytest
 
 spec = importlib.util.spec_from_file_location("views", Path(__file__).resolve().parent.parent / "scripts" / "views.py")
@@ -25,24 +27,24 @@ xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim
 def test_figure_is_read():
     print("views: figures from a post log")
     text = "gain_electrode = 19.2\ngain = 19.9892\ncpu_s_per_ms = 72.8\n"
-    assert views.printed(text, "gain") == 19.9892
-    assert views.printed("shift_uv = -4.442\n", "shift_uv") == -4.442
-    assert views.printed("vos_uv = 3.5e-1\nvos_uv = -7.25\n", "vos_uv") == -7.25
-    assert views.printed("vos_uv = -7.25\nvos_uv = 3.5e-1\n", "vos_uv") == 0.35
+    assert spice.last_printed(text, "gain") == 19.9892
+    assert spice.last_printed("shift_uv = -4.442\n", "shift_uv") == -4.442
+    assert spice.last_printed("vos_uv = 3.5e-1\nvos_uv = -7.25\n", "vos_uv") == -7.25
+    assert spice.last_printed("vos_uv = -7.25\nvos_uv = 3.5e-1\n", "vos_uv") == 0.35
 
 
 def test_missing_or_garbled_figure_is_none():
-    assert views.printed("", "gain") is None
-    assert views.printed("gain_electrode = 19.2\n", "gain") is None
-    assert views.printed("gain = 19.9.1\n", "gain") is None
-    assert views.printed("gain = nan\n", "gain") is None
-    assert views.printed("gain = 19.9 V/V\n", "gain") is None
+    assert spice.last_printed("", "gain") is None
+    assert spice.last_printed("gain_electrode = 19.2\n", "gain") is None
+    assert spice.last_printed("gain = 19.9.1\n", "gain") is None
+    assert spice.last_printed("gain = nan\n", "gain") is None
+    assert spice.last_printed("gain = 19.9 V/V\n", "gain") is None
 
 
 def test_cpu_time_is_read():
     text = "Transient analysis time = 19.9\nTotal elapsed time (seconds) = 172.187 \n"
-    assert views.cpu_seconds(text) == 172.187
-    assert views.cpu_seconds("Transient analysis time = 19.9\n") is None
+    assert views.elapsed_seconds(text) == 172.187
+    assert views.elapsed_seconds("Transient analysis time = 19.9\n") is None
 
 
 def test_deck_is_swapped_to_transistors():

@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+from cliset import spice
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import well_tie  # noqa: E402
 
@@ -22,11 +24,11 @@ def write_case(folder, post, log="Total elapsed time (seconds) = 235.4 \n"):
 
 
 def test_printed_takes_the_last_finite_value():
-    assert well_tie.printed(POST, "shift_uv") == -35.03
-    assert well_tie.printed("shift_uv = 4.6\nshift_uv = -7.1\n", "shift_uv") == -7.1
-    assert well_tie.printed("shift_uv = nan\n", "shift_uv") is None
-    assert well_tie.printed("shift_uv = 12.3,\n", "shift_uv") is None
-    assert well_tie.printed(POST, "shift_out_middle_uv") is None
+    assert spice.last_printed(POST, "shift_uv") == -35.03
+    assert spice.last_printed("shift_uv = 4.6\nshift_uv = -7.1\n", "shift_uv") == -7.1
+    assert spice.last_printed("shift_uv = nan\n", "shift_uv") is None
+    assert spice.last_printed("shift_uv = 12.3,\n", "shift_uv") is None
+    assert spice.last_printed(POST, "shift_out_middle_uv") is None
 
 
 def test_read_case_known_answer(tmp_path):

@@ -18,19 +18,19 @@ The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors c
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the CI run of commit 5beb4d4 (.ci/run in a fresh clone with ../shared beside it, 2026-12-25), whose spec check ended in an error with 17 of 25 items passed, with the core (the OTA and its common-mode feedback) as extracted from its layout and the other blocks on their schematics. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points show the one nearest a limit, and rows over mismatch samples show |mean| + 3 sigma.
+Figures from the CI run of commit e9bac6a (.ci/run in a fresh clone with ../shared beside it, 2026-12-25), whose spec check ended open with 22 of 25 items passed, with the core (the OTA and its common-mode feedback) as extracted from its layout and the other blocks on their schematics. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points show the one nearest a limit, and rows over mismatch samples show |mean| + 3 sigma.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain_trimmed | -1.0 to 1.0 | % | -0.1764 | -0.1288 | -0.4733 (3 of 4) | not measured everywhere |
-| offset | -20 to 20 | uV | 1.021 |  |  | met |
+| gain_trimmed | -1.0 to 1.0 | % | -0.1761 | -0.1281 | -0.4728 | met |
+| offset | -20 to 20 | uV | 1.709 |  |  | met |
 | noise | at most 70 | nV/rtHz | 61.97 | 58.23 | 73.16 | unmet |
 | noise_stretch | at most 40 | nV/rtHz | 61.97 |  |  | unmet, stretch |
-| substrate | -100 to 100 | uV | -1.73 | -1.699 | -6.438 | met |
-| supply_step | -10 to 10 | uV | 2.216 | -4.442 | -15.61 | unmet |
+| substrate | -100 to 100 | uV | -1.912 | -2.056 | -6.63 | met |
+| supply_step | -10 to 10 | uV | 2.232 | -4.627 | -15.71 | unmet |
 | supply_current | at most 16 | uA | 14.25 |  |  | met |
 | function_typical | 19.1 to 20.9 | V/V | 19.99 |  |  | met |
-| function | 19.1 to 20.9 | V/V | 19.99 | - | - | partly measured |
+| function | 19.1 to 20.9 | V/V | 19.99 | 19.99 | 19.95 | met |
 | stability_differential | at least 60 | deg | 106.8 | 97.02 | 106.1 | met |
 | stability_common_mode | at least 45 | deg | 78.35 | 64.45 | 76.74 | met |
 | startup | at most 5 | ms | 1.665 | 2.085 | 1.295 | met |
@@ -41,10 +41,10 @@ Figures from the CI run of commit 5beb4d4 (.ci/run in a fresh clone with ../shar
 | flow_hold | at least 0 | ns | 0.1433 |  |  | met |
 | flow_routing | at most 0 |  | 0 |  |  | met |
 | function_logic | 19.1 to 20.9 | V/V | 19.99 |  |  | met |
-| function_offset_positive | 19.1 to 20.9 | V/V | - | - | - | not measured |
-| function_offset_negative | 19.1 to 20.9 | V/V | - | - | - | not measured |
-| output_common_mode_shift | -20 to 20 | mV | 18.49 | - | - | partly measured |
-| substrate_late | -100 to 100 | uV | -1.72 | -3.944 | -6.466 | met |
+| function_offset_positive | 19.1 to 20.9 | V/V | 19.99 | 19.92 | 19.93 | met |
+| function_offset_negative | 19.1 to 20.9 | V/V | 19.99 | 19.92 | 19.93 | met |
+| output_common_mode_shift | -20 to 20 | mV | 18.48 | 4.278 | 11.46 | met |
+| substrate_late | -100 to 100 | uV | -1.945 | -4.483 | -7.09 | met |
 | stability_reset | at least 45 | deg | 84.67 | 81.88 | 85.34 | met |
 | blank_delay | 8 to 15 | us | 10.58 | 10.36 | 10.69 | met |
 | nonoverlap_gap | 1 to 3 | ns | 1.652 | 2.493 | 1.223 | met |
@@ -57,7 +57,7 @@ The whole amplifier is built, and its core (the OTA with its common-mode feedbac
 
 The long whole-amplifier benches run chopgen with its six flops on XSPICE's event-driven flop and every other cell on the kit's transistors (`build/chopgen/chopgen_event.spice`, written by `flow/event_view.py`). The supply-current, non-overlap and substrate benches and one function run at tt keep chopgen whole. The kit's MOS model has no voltage limiting, and a time step that spans a switching cascade ends in NaN, so the benches place time points where the logic switches after each clock edge (`benches/edges_gates.sp` and `benches/edges_flops.sp`). Outputs are read from the low-pass input while a blanking switch conducts, at zero load current, which settles within each half period, and not from the slow low-pass output (design notes, load-line reading).
 
-In the CI run of the results table, the function bench stopped at ss_cold and ff_hot, because it then stopped and resumed each run at the end of reset, function_offset's reading failed on a window end rounded past its record, and one trimmed-gain point failed on repeated time stamps. All three are mended in later commits (design notes, event-driven flops, and gain across the offset at the trim points), and CI prints the figures of its own run. Rows still open are listed with their reasons in `signoff/pending`. A chopping millisecond still costs 73 to 82 CPU-s at tt in the function bench (cpu_s_per_ms, signoff sim with other runs beside it), against 60, and CI prints the time of every bench's runs from its own run. The noise and the supply step miss at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
+Rows still open are listed with their reasons in `signoff/pending`. A chopping millisecond still costs 73 to 82 CPU-s at tt in the function bench (cpu_s_per_ms, signoff sim with other runs beside it), against 60, and CI prints the time of every bench's runs from its own run. The noise and the supply step miss at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
 
 ## Pins
 
@@ -79,7 +79,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys, M
 
 ## Use
 
-Run the whole amplifier at typical and plot its output (written to `build/demo/function_tt.png`). Its three 1.05 ms runs take about 3 minutes on one core. The committed plot `doc/function_tt.png` is written from a named run by `make function-plot RUN=<run folder>`.
+Run the whole amplifier at typical and plot its output (written to `build/demo/function_tt.png`). Its three 1.05 ms runs and one 0.6 ms run of the reset part alone take about 4 minutes on one core. The committed plot `doc/function_tt.png` is written from a named run by `make function-plot RUN=<run folder>`.
 
 ```
 make demo
