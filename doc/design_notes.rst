@@ -414,7 +414,7 @@ Logic views compared
      - -15.71
      - -15.90
 
-The gains agree to 0.0001 V/V and the offsets to 0.06 uV, against a row of +-20 uV. The supply-step shifts agree to 0.3 uV at tt and ff_hot and differ by 2.3 uV at ss_cold, against a row of +-10 uV. At ss_cold each run carries about 500 uV along its load line (see the entry on the load-line reading), so that difference lies within what the reading of a shift is known to. The event-driven runs took 128 to 472 s and the transistor runs 122 to 523 s of ngspice time each, with the machine shared.
+The gains agree to 0.0001 V/V and the offsets to 0.06 uV, against a row of +-20 uV. The supply-step shifts agree to 0.3 uV at tt and ff_hot and differ by 2.3 uV at ss_cold, against a row of +-10 uV. At ss_cold each run carries about 500 uV along its load line (see the entry on the load-line reading), and the reading of a shift has not been checked to that level, so this difference is not shown to come from the views. The event-driven runs took 128 to 472 s and the transistor runs 122 to 523 s of ngspice wall time each, with the machine shared.
 
 Bench cost table
 ----------------
