@@ -1,4 +1,6 @@
 * Cliset input noise on the unchopped path
+* signoff runs this deck through benches/phase_one_run.py, which gives its operating point a first
+* guess from the reset state (design notes, phase-one operating point)
 .include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp

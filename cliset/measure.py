@@ -283,6 +283,23 @@ def lowpass_reading(columns, start, stop):
     return load_line_reading(columns["time"], columns["lp"], columns["load"], switch_on(columns), start, stop)
 
 
+def pins_reading(columns, start, stop):
+    """Return the plain mean of the input pins' difference over the whole half periods in [start, stop]."""
+    if "pins" not in columns:
+        raise ValueError("the low-pass record lacks pins")
+    time = columns["time"]
+
+    # Take the output reading's half periods, whose ends may lie a part per million outside the run
+    slack = 1e-6 * HALF_PERIOD
+    begin = math.ceil((start - slack) / HALF_PERIOD) * HALF_PERIOD
+    end = math.floor((stop + slack) / HALF_PERIOD) * HALF_PERIOD
+    if time[0] - slack <= begin < time[0]:
+        begin = time[0]
+    if time[-1] < end <= time[-1] + slack:
+        end = time[-1]
+    return window_mean(time, columns["pins"], begin, end)
+
+
 def load_line_reach(columns, start, stop):
     """Return the mean conducting level of the last two half periods, from which the load line is carried to zero current."""
     rows = conducting_means(columns["time"], columns["lp"], columns["load"], switch_on(columns), start, stop)

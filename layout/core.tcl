@@ -4,6 +4,8 @@
 # because the generator stops at 30 um and the schematic asks for 40.8 um).
 # Each pin gets a Metal2 riser to a Metal3 track of its net in the channel
 # beside its row, and each track reaches the net's Metal4 trunk on the left.
+# A column written as - is a node inside a series stack, joined by its shared
+# diffusion alone, and gets no riser.
 
 drc off
 cellname rename (UNNAMED) core
@@ -18,9 +20,8 @@ set nets {}
 # Layout rows, top first
 set rows {
     {
-        {mos pmos mpsc 3.2 16 {vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp}
-            {vdd topp vdd topn vdd topn vdd topp vdd topp vdd topn vdd topn vdd topp vdd} vdd}
-        {mos pmos mps 6.4 16 {vbp vbp} {topp vdd topn} vdd}
+        {mos pmos mpsc 9.6 16 {vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp vcmp}
+            {vdd topp vdd topn vdd topn vdd topp vdd topp vdd topn vdd topn vdd topp vdd topp vdd topn vdd} vdd}
     }
     {
         {mos pmos mt 6.4 16 {vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp}
@@ -28,14 +29,13 @@ set rows {
         {mos pmos mb2 6.4 16 {vbp} {vdd vbp} vdd}
         {mos pmos mgtp 1.6 16 {vbp} {vdd bstp} vdd}
         {mos pmos mgtn 1.6 16 {vbp} {vdd bstn} vdd}
-        {mos pmos mlp 3.2 16 {vcmp} {vdd vcmp} vdd}
-        {mos pmos mrf 2.56 16 {vbp} {vdd refbottom} vdd}
+        {mos pmos mlp 9.6 16 {vcmp} {vdd vcmp} vdd}
     }
     {
-        {mos pmos mptc1 7 64 {vbp} {vdd spc1} vdd}
-        {mos pmos mptc2 7 64 {vbp} {vdd spc2} vdd}
-        {mos pmos mptd1 7 64 {vbp} {vdd spd1} vdd}
-        {mos pmos mptd2 7 64 {vbp} {vdd spd2} vdd}
+        {mos pmos mptc1 6.4 16 {vbp vbp vbp vbp} {vdd - - - spc1} vdd}
+        {mos pmos mptc2 6.4 16 {vbp vbp vbp vbp} {vdd - - - spc2} vdd}
+        {mos pmos mptd1 6.4 16 {vbp vbp vbp vbp} {vdd - - - spd1} vdd}
+        {mos pmos mptd2 6.4 16 {vbp vbp vbp vbp} {vdd - - - spd2} vdd}
     }
     {
         {mos pmos dummyleft 12 1.6 {pairsrc} {pairsrc pairsrc} pairsrc}
@@ -52,15 +52,17 @@ set rows {
         {mos pmos dummyright 12 1.6 {pairsrc} {pairsrc pairsrc} pairsrc}
     }
     {
-        {mos pmos mpcp 4 2 {vbpc vbpc vbpc vbpc vbpc} {topp oap topp oap topp oap} vdd}
-        {mos pmos mpcn 4 2 {vbpc vbpc vbpc vbpc vbpc} {topn oan topn oan topn oan} vdd}
-        {mos pmos mb4 4 2 {vbpc} {nbpr vbpc} vdd}
-        {mos pmos mb5 4 2 {vbpc} {nxr vcn} vdd}
+        {mos pmos mpcp 4 2 {vbpc vbpc vbpc vbpc vbpc vbpc vbpc vbpc vbpc vbpc} {topp oap topp oap topp oap topp oap topp oap topp} vdd}
+        {mos pmos mpcn 4 2 {vbpc vbpc vbpc vbpc vbpc vbpc vbpc vbpc vbpc vbpc} {topn oan topn oan topn oan topn oan topn oan topn} vdd}
+        {mos pmos mb4 4 2 {vbpc vbpc} {nbpr vbpc nbpr} vdd}
+        {mos pmos mb5 4 2 {vbpc vbpc} {nxr vcn nxr} vdd}
+        {mos pmos mbp 4 18 {vbpc} {vdd nbpr} vdd}
+        {mos pmos mbx 4 18 {vbpc} {vdd nxr} vdd}
         {mos pmos mgrp 8 4 {vfref} {bstp bldp} vdd}
         {mos pmos mgfp 8 4 {foldp} {bstp vbcp} vdd}
         {mos pmos mgfn 8 4 {foldn} {bstn vbcn} vdd}
         {mos pmos mgrn 8 4 {vfref} {bstn bldn} vdd}
-        {mos pmos mrd 1.6 2 {refgate} {reftop refgate} vdd}
+        {mos pmos mrd 2.4 1.6 {refdiode} {vdd refdiode} vdd}
         {mos pmos mpc1 2 1 {oap} {spc1 vss} vdd}
         {mos pmos mpc2 2 1 {vcmref} {spc2 vcmn} vdd}
         {mos pmos mpd2 2 1 {vcmref} {spd2 vcmn} vdd}
@@ -71,48 +73,39 @@ set rows {
             {vss foldp vss foldn vss foldn vss foldp vss foldp vss foldn vss} vss}
         {mos nmos msc 1.2 8 {vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn vcmn}
             {vss foldp vss foldn vss foldn vss foldp vss foldp vss foldn vss foldn vss foldp vss} vss}
-        {mos nmos mcp 2 2 {vbcp vbcp vbcp vbcp vbcp} {foldp oap foldp oap foldp oap} vss}
-        {mos nmos mcn 2 2 {vbcn vbcn vbcn vbcn vbcn} {foldn oan foldn oan foldn oan} vss}
+        {mos nmos mcp 4 4 {vbcp vbcp vbcp vbcp vbcp vbcp vbcp vbcp vbcp vbcp} {foldp oap foldp oap foldp oap foldp oap foldp oap foldp} vss}
+        {mos nmos mcn 4 4 {vbcn vbcn vbcn vbcn vbcn vbcn vbcn vbcn vbcn vbcn} {foldn oan foldn oan foldn oan foldn oan foldn oan foldn} vss}
     }
     {
         {mos nmos mb0 2.4 8 {ibias ibias} {vss ibias vss} vss}
         {mos nmos mb1 2.4 8 {ibias} {vss nb1} vss}
         {mos nmos mb3 2.4 8 {ibias} {vss vbpc} vss}
         {mos nmos mb1c 2.4 8 {vcn} {nb1 vbp} vss}
-        {mos nmos mb6 0.6 8 {vcn} {vfref vcn} vss}
+        {mos nmos mb6 2.4 8 {vcn} {vfref vcn} vss}
+        {mos nmos mbn 1.2 24 {vcn} {vss vfref} vss}
         {mos nmos mgdp 1.2 16 {bldp} {vss bldp} vss}
         {mos nmos mgop 1.2 16 {bldp} {vss vbcp} vss}
         {mos nmos mgon 1.2 16 {bldn} {vss vbcn} vss}
         {mos nmos mgdn 1.2 16 {bldn} {vss bldn} vss}
         {mos nmos mln 1.2 8 {vcmn} {vss vcmn} vss}
-        {mos nmos mrs 0.96 8 {ibias} {vss refgate} vss}
     }
     {
         {mos nmos mna1 2 1 {oap} {sna1 vdd} vss}
         {mos nmos mna2 2 1 {vcmref} {sna2 vcmp} vss}
         {mos nmos mnb2 2 1 {vcmref} {snb2 vcmp} vss}
         {mos nmos mnb1 2 1 {oan} {snb1 vdd} vss}
-        {mos nmos mnta1 0.63 8 {ibias} {vss sna1} vss}
-        {mos nmos mnta2 0.63 8 {ibias} {vss sna2} vss}
-        {mos nmos mntb2 0.63 8 {ibias} {vss snb2} vss}
-        {mos nmos mntb1 0.63 8 {ibias} {vss snb1} vss}
+        {mos nmos mnta1 2.4 8 {ibias ibias ibias ibias} {vss - - - sna1} vss}
+        {mos nmos mnta2 2.4 8 {ibias ibias ibias ibias} {vss - - - sna2} vss}
+        {mos nmos mntb2 2.4 8 {ibias ibias ibias ibias} {vss - - - snb2} vss}
+        {mos nmos mntb1 2.4 8 {ibias ibias ibias ibias} {vss - - - snb1} vss}
     }
     {
-        {mos nmos mnda 0.15 210 {vdd} {sna1 sna2} vss}
-    }
-    {
-        {mos nmos mndb 0.15 210 {vdd} {snb1 snb2} vss}
-    }
-    {
-        {res rhigh rbp 149 3 vdd nbpr}
-        {res rhigh rbx 149 3 vdd nxr}
-        {res rhigh rrt 372.5 8 vdd reftop}
-        {res rhigh rsa 1000 20 reftop vcmref}
-        {res rhigh rsb 1000 20 vcmref refbottom}
+        {res rhigh rsa 1170 26 refdiode vcmref}
+        {res rhigh rsb 1830 30 vcmref vss}
         {res rhigh rpdc 845 17 spc1 spc2}
         {res rhigh rpdd 845 17 spd1 spd2}
-        {res rppd rbn 537 11 vfref vss}
-        {res rppd rrb 1342.5 27 refbottom vss}
+        {res rhigh rnda 845 17 sna1 sna2}
+        {res rhigh rndb 845 17 snb1 snb2}
     }
     {
         {mim cop oap vss}
@@ -121,7 +114,7 @@ set rows {
 }
 
 # Rows that get a Metal1 ring to vss, and the pair row with its own shared well
-set styles {guarded guarded guarded pair guarded plain plain plain plain plain plain plain}
+set styles {guarded guarded guarded pair guarded plain plain plain plain plain}
 
 # Paint one rectangle, in um
 proc rect {layer x1 y1 x2 y2} {
@@ -165,7 +158,7 @@ proc place_mos {row x y kind name w l gates columns bulk {guard 1}} {
     set step [expr {$l + 2 * $reach}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set column [expr {$cx + ($k - $fingers / 2.0) * $step}]
-        pin [lindex $columns $k] $column $cy down $row
+        if {[lindex $columns $k] ne "-"} {pin [lindex $columns $k] $column $cy down $row}
         if {$w < 0.3} {
             rect metal1 [expr {$column - 0.15}] [expr {$cy - 0.3}] [expr {$column + 0.15}] [expr {$cy + 0.025}]
         }
@@ -290,7 +283,7 @@ proc element_nets {element} {
         mos {
             lassign $element kind type name w l gates columns bulk
             set up $gates
-            set down [concat $columns [list $bulk]]
+            set down [lsearch -all -inline -not -exact [concat $columns [list $bulk]] -]
         }
         res {
             lassign $element kind type name length segments first last

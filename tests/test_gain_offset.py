@@ -17,19 +17,20 @@ def output(volts, gain=20.0, bend=40.0, offset=0.01):
 
 def record_text(level, stop=1.45e-3, **shape):
     """Return a wrdata record that settles on +level before the turn and -level after it."""
-    lines = [" time lp load rise fall supply"]
+    lines = [" time lp load rise fall supply pins"]
     index = 0
     while index * HALF_PERIOD < stop - 1e-12:
         current = 0.01 * (1 + index % 4)
         split = 2e-4 if index % 2 == 0 else -2e-4
-        settled = output(level if index * HALF_PERIOD < TURN else -level, **shape)
+        pins = level if index * HALF_PERIOD < TURN else -level
+        settled = output(pins, **shape)
         for step in range(10):
             moment = index * HALF_PERIOD + step * 5e-6
             on = step >= 3
             lp = settled + split - 0.14 * current if on else -7.0
-            lines.append(f" {moment:.10e} {lp:.12e} {current if on else 0.0:.6e} {1.19 if on else 0.6} 0 1.2")
+            lines.append(f" {moment:.10e} {lp:.12e} {current if on else 0.0:.6e} {1.19 if on else 0.6} 0 1.2 {pins:.12e}")
         index += 1
-    lines.append(f" {index * HALF_PERIOD:.10e} -7 0 0.6 0 1.2")
+    lines.append(f" {index * HALF_PERIOD:.10e} -7 0 0.6 0 1.2 {-level:.12e}")
     return "\n".join(lines) + "\n"
 
 
@@ -43,8 +44,11 @@ def runs(tmp_path, monkeypatch):
     shape = {}
 
     def run(deck, name):
-        level = int(re.search(r"alterparam signal=(\d+)m", deck).group(1))
-        assert f"alterparam signal_after=-{level}m" in deck
+        values = [float(value) for value in re.search(r"alter @vsignalp\[pwl\] = \[ ([^\]]+) \]", deck).group(1).split()]
+        negative = [float(value) for value in re.search(r"alter @vsignaln\[pwl\] = \[ ([^\]]+) \]", deck).group(1).split()]
+        # The sources hold +level from the start and -level after the turn
+        level = round((values[1] - negative[1]) * 1e3)
+        assert round((values[-1] - negative[-1]) * 1e3) == -level
         decks[name] = deck
         writer = shape.get("writer", lambda level: record_text(level * 1e-3, **shape.get("output", {})))
         text = writer(level)
@@ -89,7 +93,7 @@ def test_missing_record_fails(runs):
 
 def test_garbled_record_fails(runs):
     _, shape = runs
-    shape["writer"] = lambda level: record_text(level * 1e-3).replace(" 1.2\n", " 1.2x\n", 1)
+    shape["writer"] = lambda level: record_text(level * 1e-3).replace(" 1.2 ", " 1.2x ", 1)
     with pytest.raises(spice.SimulationError, match="not a number"):
         amplifier.gain_offset("offset_chosen", 16)
 

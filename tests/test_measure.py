@@ -342,3 +342,35 @@ def test_load_line_window_may_end_at_a_time_printed_short():
     assert measure.load_line_reading(short, signal, load, conducting, 13 * 50e-6, time[-1]) == pytest.approx(0.1, abs=1e-12)
     with pytest.raises(ValueError, match="outside"):
         measure.load_line_reading(short, signal, load, conducting, 13 * 50e-6, time[-1] + 1e-9)
+
+
+def pins_record(level=0.02, stop=1.45e-3, spike=0.004):
+    """Return columns whose pins sit at level with a spike in the first tenth of each half period."""
+    time, pins = [], []
+    for index in range(int(round(stop / measure.HALF_PERIOD))):
+        start = index * measure.HALF_PERIOD
+        for moment, value in ((0.0, level + spike), (5e-6, level + spike), (5e-6 + 1e-12, level), (measure.HALF_PERIOD - 1e-12, level)):
+            time.append(start + moment)
+            pins.append(value)
+    time.append(stop)
+    pins.append(level + spike)
+    return {"time": time, "pins": pins}
+
+
+def test_pins_reading_known_answer():
+    columns = pins_record()
+    # The spike covers a tenth of each half period, so it adds a tenth of its height
+    assert measure.pins_reading(columns, 0.65e-3, 1.05e-3) == pytest.approx(0.02 + 0.0004, rel=1e-6)
+    assert measure.pins_reading(columns, 0.65e-3 + 1e-12, 1.05e-3 - 1e-12) == pytest.approx(0.0204, rel=1e-6)
+
+
+def test_pins_reading_sign_and_scale():
+    assert measure.pins_reading(pins_record(level=-0.01, spike=0.0), 0.65e-3, 1.05e-3) == pytest.approx(-0.01, rel=1e-9)
+    assert measure.pins_reading(pins_record(level=0.04, spike=0.0), 0.65e-3, 1.05e-3) == pytest.approx(0.04, rel=1e-9)
+
+
+def test_pins_reading_fails_without_pins_or_run():
+    with pytest.raises(ValueError, match="lacks pins"):
+        measure.pins_reading({"time": [0.0, 1e-3]}, 0.0, 1e-3)
+    with pytest.raises(ValueError, match="outside"):
+        measure.pins_reading(pins_record(stop=1.3e-3), 1.1e-3, 1.45e-3)

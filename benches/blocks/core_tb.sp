@@ -152,20 +152,20 @@ echo "running operating point for headroom"
 op
 let vtail = v(vdd) - v(xcore1.pairsrc)
 let tailmargin = @n.xcore1.xota.xmt.nsg13_lv_pmos[vsat]
-let irefp = abs(@n.xcore1.xcmfb.xrrt.nr1[v])/@n.xcore1.xcmfb.xrrt.nr1[r_dc]
-let irefn = @n.xcore1.xcmfb.xmrf.nsg13_lv_pmos[ids]
-let iref = irefp + irefn
+let iref = @n.xcore1.xcmfb.xmrd.nsg13_lv_pmos[ids]
+let vrefdiode = v(vdd) - v(xcore1.xcmfb.refdiode)
 let icmfb = @n.xcore1.xcmfb.xmna1.nsg13_lv_nmos[ids] + @n.xcore1.xcmfb.xmnb1.nsg13_lv_nmos[ids]
 let icmfb = icmfb + @n.xcore1.xcmfb.xmlp.nsg13_lv_pmos[ids]
-let icmfb = icmfb + @n.xcore1.xcmfb.xmptc1.nsg13_lv_pmos[ids] + @n.xcore1.xcmfb.xmptc2.nsg13_lv_pmos[ids]
-let icmfb = icmfb + @n.xcore1.xcmfb.xmptd1.nsg13_lv_pmos[ids] + @n.xcore1.xcmfb.xmptd2.nsg13_lv_pmos[ids]
-let vreftop = v(xcore1.xcmfb.reftop)
-let vrefbottom = v(xcore1.xcmfb.refbottom)
+let icmfb = icmfb + @n.xcore1.xcmfb.xmptc1d.nsg13_lv_pmos[ids] + @n.xcore1.xcmfb.xmptc2d.nsg13_lv_pmos[ids]
+let icmfb = icmfb + @n.xcore1.xcmfb.xmptd1d.nsg13_lv_pmos[ids] + @n.xcore1.xcmfb.xmptd2d.nsg13_lv_pmos[ids]
+let vsource = v(vdd) - v(xcore1.xota.topp)
+let vfold = v(xcore1.xota.vfref)
 echo "tail_vsd = $&vtail"
 echo "tail_sat_margin = $&tailmargin"
-echo "reference_top = $&vreftop"
-echo "reference_bottom = $&vrefbottom"
+echo "reference_diode_vsg = $&vrefdiode"
 echo "reference_current = $&iref"
+echo "source_vsd = $&vsource"
+echo "fold_reference = $&vfold"
 echo "cmfb_current = $&icmfb"
 
 * each output at its extreme of 0.25 V around the common mode
@@ -185,14 +185,14 @@ foreach swing 0.25 -0.25
     let lowcascode = @n.xcore2.xota.xmcn.nsg13_lv_nmos[vsat]
     let lowsink = min(@n.xcore2.xota.xmsn.nsg13_lv_nmos[vsat], @n.xcore2.xota.xmscn.nsg13_lv_nmos[vsat])
     let highcascode = @n.xcore2.xota.xmpcp.nsg13_lv_pmos[vsat]
-    let highsource = min(@n.xcore2.xota.xmpsp.nsg13_lv_pmos[vsat], @n.xcore2.xota.xmpscp.nsg13_lv_pmos[vsat])
+    let highsource = @n.xcore2.xota.xmpscp.nsg13_lv_pmos[vsat]
   else
     let vlow = v(oap2)
     let vhigh = v(oan2)
     let lowcascode = @n.xcore2.xota.xmcp.nsg13_lv_nmos[vsat]
     let lowsink = min(@n.xcore2.xota.xmsp.nsg13_lv_nmos[vsat], @n.xcore2.xota.xmscp.nsg13_lv_nmos[vsat])
     let highcascode = @n.xcore2.xota.xmpcn.nsg13_lv_pmos[vsat]
-    let highsource = min(@n.xcore2.xota.xmpsn.nsg13_lv_pmos[vsat], @n.xcore2.xota.xmpscn.nsg13_lv_pmos[vsat])
+    let highsource = @n.xcore2.xota.xmpscn.nsg13_lv_pmos[vsat]
   end
   let cm1 = (v(oap2) + v(oan2))/2
   let cmshift = cm1 - $cmzero
