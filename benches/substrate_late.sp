@@ -2,6 +2,7 @@
 .include $ROOT/build/cells/core.spice
 .include $ROOT/cells/cliset.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/reset_guess.sp
 .include $ROOT/benches/edges_flops.sp
 .include $ROOT/benches/bounce.sp
 

@@ -8,6 +8,7 @@ from cliset import measure, spice, trim
 STEP_DECK = """
 .include {root}/cells/cliset.spice
 .include {root}/benches/fixture.sp
+.include {root}/benches/reset_guess.sp
 .include {root}/benches/edges_gates.sp
 
 xdut inp inn outp outn agnd vdd vss ibias clk rst_n trim4 trim3 trim2 trim1 trim0 cliset_event

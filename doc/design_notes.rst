@@ -493,14 +493,16 @@ At the phase-one operating point (noise bench, signoff sim on commit 03fc5c5), v
 Common-mode reference
 ---------------------
 
-At ff_hot the first cut's reference put the output common mode at 0.344 V against 0.45 V. The reference is now the midpoint of a PMOS-stack replica and an NMOS-stack replica split by matched rhigh, so it follows the middle of the outputs' window. In the core block testbench (benches/blocks/core_tb.sp) the output common mode is 0.535 V at tt, 0.416 V at ss_cold and 0.652 V at ff_hot, within 11 mV of the window's middle, and the tail's source-drain margin is at least 80 mV at every corner and crossing. The reference now moves about 45 mV for a 100 mV supply step, which supply_step must show to be harmless.
-
-The OTA itself cannot give 90 dB at the output extremes of +-0.25 V. With vcmref swept from an ideal source, the best gain there is 87 dB at tt, 74 dB at ss_cold and 79 dB at ff_hot, because the PMOS source stack drops 0.43 V at ss_cold (the plan assumed 0.2 V) and the folding sinks sit at their knee. The OTA's stacks must be resized, and the function_offset rows will show the effect on the gain.
+At ff_hot the first cut's reference put the output common mode at 0.344 V against 0.45 V. The second reference was the midpoint of a PMOS-stack replica and an NMOS-stack replica split by matched rhigh. It put the output common mode at 0.652 V at ff_hot, which left too little of a 1.08 V supply for the PMOS stack above the high output at 70 C (entry on output headroom at a hot, low supply). The reference is now a PMOS diode at the input pair's current density, over an rhigh divider that sets vcmref at 0.61 of vdd less the diode's source-gate voltage. It follows the pair's gate level, which the tail needs, and stays low on fast devices. In the core block testbench on the cells of commit 990a5a9 the output common mode is 0.534 V at tt, 0.434 V at ss_cold and 0.638 V at ff_hot, 0.495 V at ff, 70 C, 1.08 V, and the tail's saturation margin is at least 79 mV (ss_cold). The reference moves 58 mV for a 100 mV supply step.
 
 Phase-one operating point
 -------------------------
 
 The first cut held phase 1 by stopping the clock and passing node voltages as nodesets, and its operating point came out in reset. The noise and loop benches now hold every switch line with the kit's tie cells (benches/phase_one.spice and benches/reset_state.spice), print each line at the operating point and give no figure when a line is not at its level.
+
+With the output stacks rebuilt (entry on output headroom at a hot, low supply), the phase-one operating point failed from ngspice's own first guess in signoff sim of the noise bench at tt and ff_hot and of the loop bench at tt, after dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point. Of 18 scratch operating points (both decks at three corners, each also 1 C warmer and 10 mV higher; not kept) 9 converged, and the same nine converged with gmin of 1e-14 and, of the twelve that were run, with gshunt of 1e-15. With ngdebug the dynamic gmin stepping stalled near a diagonal gmin of 5.76e-12 S. With gshunt of 1e-11 the operating point converges with vgp and vgn at 0.168 V against 0.566 V free, the pair's source 0.40 V lower: in phase 1 vgp and vgn are held only by the regulated pseudo-resistors, whose current is limited to a few pA, and by the pair's gate current, so a shunt to vss of a few pS pulls them down past that limit, and the gmin path folds on its way back. The same deck converged in a DC sweep of the supply from 0.6 V, but the sweep stopped at 0.912 V at ff_hot, and a 1e12 H hold at the free level stopped from a first guess at ss_cold.
+
+Both decks are now run by benches/phase_one_run.py in three steps. It solves the deck's netlist with the switch lines held in reset, where the switches tie each virtual ground to its output and the operating point converges. It then solves phase 1 from that solution as nodesets, with vgp and vgn pulled towards the reset level of vcmref by a conductance that a DC sweep takes from 1e-4 S to 1e-16 S in 0.1 decade steps, so that they move to their free level in steps. Last it runs the deck itself with every node of the sweep's last point as a nodeset, except the switch lines and their tie cells. ngspice releases the nodesets and solves the circuit as drawn, so the figures are those of the free phase-one circuit, and the deck prints and checks every switch line as before. All six runs (both decks at tt, ss_cold and ff_hot) converged in signoff sim on the tree of commit 990a5a9. A pull towards vcmref's node itself, rather than a source at its reset level, stopped at ff_hot with 1.3e-9 S, and a stiff hold of the common mode swept from 50 mV under vcmref stopped at its first point in the loop bench at ss_cold and ff_hot.
 
 Load-line reading
 -----------------
@@ -583,6 +585,9 @@ The common mode of the function bench is still read from three whole periods of 
 Gain across the offset at the trim points
 -----------------------------------------
 
+This entry and its table describe the OTA before its output stacks were rebuilt; the entry on output headroom at a hot, low supply gives the present circuit, and gain_trim now reads the offsets at every trim point.
+
+
 `make gain-offset` runs benches/gain_offset.py at the twelve trim points. At each point it reads codes 0 and 31 at 27 C and 1.2 V, chooses the code as a tester would, and reads the gain between +15 and +25 mV and between -15 and -25 mV at that code and at the point's supply and temperature. Each level pair is one 1.45 ms run that turns from one sign to the other at 1.075 ms, read from the low-pass input at zero load current before and after the turn. At +-25 mV a turned run reads up to 0.39% off a long run (see the entry on the load-line reading), which is within a tenth of the rows' +-4.5%. The run on the trees of commits 4b0f613 to 01c6d05, which differ for these runs only in the run times they print (11 points, and the ff_hot point at 70 C and 1.32 V run again after the fix below), chose code 16 at every point and gave these gains.
 
 .. list-table::
@@ -658,8 +663,40 @@ Every point holds the function limits of 19.1 to 20.9 V/V. The least margin is a
 
 The first attempt at ff_hot, 70 C and 1.32 V stopped in the reading with "time must increase". ngspice's steps after a clock edge were a few 1e-14 s apart, and wrdata's default precision printed them as one time. Every deck that writes a record now sets numdgt to 15, and the reading takes repeated time stamps. In the CI run of commit 5beb4d4 the function_offset post stopped with "window 0.00065 to 0.00105 s lies outside the run, 0 to 0.00105 s", because its window end, given in ms and multiplied by 1e-3, came out a rounding step past the record's last time. The reading now allows a window's ends a part per million of a half period.
 
+Output headroom at a hot, low supply
+-----------------------------------
+
+gain_trim now reads, at the trimmed code and at each of its twelve points, the gain of a small signal (+5 to -5 mV) and of a 5 mV signal on each electrode offset (+22.5 to +17.5 mV and -17.5 to -22.5 mV), each at the pins, and its error_pct is the worst of the three. On the earlier OTA it gave -2.45% at ff, 70 C, 1.08 V (code 16: 19.510 and 19.510 V/V on the offsets, 19.919 V/V small-signal; signoff sim of that point on the working tree of commit 73a7bf7), against the row's 1%. The output stacks left saturation once the outputs carried the offset: in the core block testbench at that crossing the PMOS cascode was 74 mV and the NMOS sink 31 mV out of saturation at +-0.25 V, with 40.8 dB of open-loop gain there. Three things caused it. The output common mode sat at 0.652 V on ff devices, which left too little of 1.08 V for the PMOS stack above the high output. The PMOS sources' drain was set by an rhigh drop from the fixed bias and the fold node by an rppd drop, so neither tracked the devices' saturation voltage, which grows with temperature while bcs resistors shrink the drops. And the fixed PMOS sources beside the CMFB sources added their saturation voltage to the stack.
+
+The attempts were scratch sweeps of the core block testbench at ff, 70 C, 1.08 V (not kept), read as the open-loop gain at 0.225 V of swing on each side, the swing that 20 mV of offset gives at 20 V/V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain at +-0.225 V (dB)
+   * - the earlier OTA
+     - 50.1
+   * - its cascode and fold-node biases from ideal sources at their best levels
+     - 52.5
+   * - larger output devices on the earlier biases
+     - 55.6
+   * - linear degeneration in the CMFB's difference pairs, so that its output does not compress at the swing
+     - 66.6
+   * - tails of the CMFB as stacks of four unit devices, which hold their current with the sense pairs' sources moving
+     - 74.0
+   * - the drawn design below
+     - about 82
+
+The drawn OTA has no fixed PMOS sources: the CMFB sources (96/16 um, a mirror x10 of the CMFB's 9.6/16 diode) carry all of each side's source current. The PMOS cascodes are 40/2 um and the NMOS cascodes 40/4 um. The PMOS cascode bias is a diode (MB4, 8/2 um) over a triode foot of the same gate (MBP, 4/18 um), and the fold-node reference a diode (MB6) over a triode foot (MBN), so both drops follow the saturation voltage of the devices they bias. The CMFB's degeneration is rhigh in place of the 0.15/210 um triode devices, each of its tails is a stack of four unit devices, and its reference is the one in the entry on the common-mode reference. In the core block testbench on the cells of commit 990a5a9 the open-loop gain at +-0.25 V is 93.1 dB at tt, 68.3 at ss_cold, 90.9 at ff_hot, 77.3 at ff, 70 C, 1.08 V and 36.0 dB at ss, 0 C, 1.08 V with bcs resistors and capacitors, where the output common mode of 0.419 V leaves the low output's NMOS cascode 140 mV out of saturation at 0.25 V; at +-0.2 V, the electrode offset's swing, the gain stays above 80 dB at the trim points (scratch sweeps, not kept). The core's supply current is 12.27 uA at tt.
+
+The layout script draws each series stack as one device whose fingers share their diffusion, and `signoff run signoff/core.toml` passes DRC, LVS, extraction, its bench and the planted layout fault on the redrawn core. With the rebuilt stacks the noise and loop benches needed a first guess for their phase-one operating point (entry on the phase-one operating point).
+
 Supply step at ff_hot
 ---------------------
+
+This entry and its table describe the OTA before its output stacks were rebuilt; the entry on output headroom at a hot, low supply gives the present circuit.
+
 
 The supply step moves the output by -15.75 uV at the input at ff_hot behind the electrodes, and by -16.27 uV with the tester's 1 kohm source (signoff sim on commit 03fc5c5), so the electrodes are not the cause. It is a gain change of about 0.08%. The core block testbench at ff, 70 C, with bcs resistors and capacitors, gives an open-loop gain at 0.2 V of swing on each side of 77.4 dB at 1.32 V and 73.7 dB at 1.22 V. Both the folding sinks and the PMOS sources sit at their saturation edge there (margins of -24 mV and -4 mV at 1.32 V). Their drain voltages are set by I x R drops (rppd for the fold node, rhigh under the PMOS cascode bias) fed from the fixed ibias, so they shrink with bcs resistors while the devices' saturation voltage grows with temperature. At ss_cold the same drops are large, and the PMOS sources keep 0.15 V more than they need.
 
@@ -686,6 +723,9 @@ Each longer drop helps ff_hot a little and takes the window that ss_cold needs, 
 Noise at ff_hot
 ---------------
 
+This entry and its table describe the OTA before its output stacks were rebuilt; the entry on output headroom at a hot, low supply gives the present circuit.
+
+
 The noise bench gives 62.0, 58.2 and 73.5 nV/rtHz at tt, ss_cold and ff_hot (signoff sim on commit 03fc5c5), so ff_hot misses the 70 nV/rtHz row. Its device contributions at ff_hot put the input pair at about half of the output noise power, with the pair's flicker noise at 28%. The folding sinks, the CMFB sinks and sources and the gain boosters' input devices make most of the rest. The boosters' share only makes sense if the fold nodes see a low resistance, and they do, because the folding sinks sit at their saturation edge at ff_hot (supply step at ff_hot, above). Three attempts are recorded:
 
 .. list-table::
@@ -710,6 +750,11 @@ Reset operating point at ss_cold
 --------------------------------
 
 With the regulated pseudo-resistors, the function and function_offset benches stopped at ss_cold before their first time step, with 'Transient op failed' and every node NaN (signoff sim on commit a85df7c). In reset q1 and q2 are both low, so each 40 fF sample node of the regulators sits between two switches that are off and has no DC path but their leakage, which is about an attoampere at 0 C. At tt the transient operating point still found a solution. Each sample node now has a small NMOS switch on rs to the output that it samples, as the hold capacitors already had, and the reset operating point converges with dynamic gmin stepping alone at ss_cold.
+
+Reset operating point on the rebuilt OTA
+----------------------------------------
+
+With the output stacks rebuilt, the CI run of commit 990a5a9 gave no value for function, function_offset and supply_step at ss_cold, for gain_trim at ss, 0 C at both supplies, and for offset at tt in mismatch sample 6: each run's reset-state operating point failed after dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point, with every node NaN. With ngdebug, the dynamic gmin stepping of function at ss_cold reached a diagonal gmin of 1e-12 S and failed at the last step to none. The OTA's PMOS sources now take all their current from the common-mode feedback, whose NMOS sense pairs turn off when the outputs start low, so a first guess far under the output common mode leaves the loop with no source current to recover from. The decks that start in reset at full supply now include benches/reset_guess.sp, which sets nodesets on oap, oan, vgp and vgn at 0.61 of vdd less 0.35 V, near the output common mode that the reference gives (0.445 V at 1.08 V against 0.434 V at ss_cold). The trimmed-gain runs include it as well. From it the operating points of function at ss_cold, of gain_trim's stepped run at ss, 0 C at both supplies and of offset in sample 6 converged, and so did those of function and substrate at ff_hot and supply_step at tt (scratch operating points of the CI run's decks with the nodesets added, not kept). The start-up bench ramps its supply from zero and does not include it.
 
 Block testbenches at the crossings
 ----------------------------------

@@ -53,7 +53,7 @@ Figures from the CI run of commit e9bac6a (.ci/run in a fresh clone with ../shar
 
 ## Status
 
-The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. `doc/function_tt.png` shows the +25 mV transient of the function bench at tt (written by `scripts/plot_function.py` from the bench's output file of a named run). The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by two gate pairs in each output, driven by four gate lines that ramp on MIM capacitors from unit mirrors of ibias. Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting.
+The whole amplifier is built, and its core (the OTA with its common-mode feedback) is drawn in Magic, passes the kit's DRC deck and LVS, and is simulated as extracted in every whole-amplifier bench. `doc/function_tt.png` shows the +25 mV transient of the function bench at tt (written by `scripts/plot_function.py` from the bench's output file of a named run). The loop benches open the loops on the schematics of the OTA and the common-mode feedback, because the extracted core has no inner break. The output chopper is blanked by two gate pairs in each output, driven by four gate lines that ramp on MIM capacitors from unit mirrors of ibias. Every n-well junction outside the core is a linear capacitor from the kit's junction data, and every bench is a plain ngspice deck on one shared fixture with one solver setting. The noise and loop decks hold the switch lines in phase 1, and `benches/phase_one_run.py` gives their operating point a first guess from the same netlist in reset (design notes, phase-one operating point).
 
 The long whole-amplifier benches run chopgen with its six flops on XSPICE's event-driven flop and every other cell on the kit's transistors (`build/chopgen/chopgen_event.spice`, written by `flow/event_view.py`). The supply-current, non-overlap and substrate benches and one function run at tt keep chopgen whole. The kit's MOS model has no voltage limiting, and a time step that spans a switching cascade ends in NaN, so the benches place time points where the logic switches after each clock edge (`benches/edges_gates.sp` and `benches/edges_flops.sp`). Outputs are read from the low-pass input while a blanking switch conducts, at zero load current, which settles within each half period, and not from the slow low-pass output (design notes, load-line reading).
 
@@ -64,7 +64,7 @@ Rows still open are listed with their reasons in `signoff/pending`. A chopping m
 | pin | direction | level | description |
 |---|---|---|---|
 | inp, inn | input | each within agnd +-25 mV, and at most 25 mV apart | electrode inputs |
-| outp, outn | output | common mode about 0.45 V above vss | filtered differential output |
+| outp, outn | output | common mode 0.43 V at ss_cold to 0.64 V at ff_hot above vss, 0.53 V at tt | filtered differential output |
 | agnd | input | 0.20 V from the clean ground | analog ground and electrode common level |
 | vdd | supply | 1.08 to 1.32 V above vss | analog supply |
 | vss | supply | substrate | ground and substrate |
