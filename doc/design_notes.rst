@@ -419,7 +419,7 @@ The gains agree to 0.0001 V/V and the offsets to 0.06 uV, against a row of +-20 
 Bench cost table
 ----------------
 
-.ci/run prints the cost of every bench from its own run (scripts/cpu_table.py). The CPU column adds up each transient's own time as ngspice prints it, which is process CPU time, and the elapsed column adds up each run's wall time ("Total elapsed time" from ngspice's rusage). The table below comes from the CI run of commit e9bac6a on 8 cores, which took 2,191 s and ran nothing beside it. The logic and flow benches run no ngspice and have no time.
+.ci/run prints the cost of every bench from its own run (scripts/cpu_table.py). The CPU column adds up each transient's own time as ngspice prints it, which is process CPU time, and the elapsed column adds up each run's wall time ("Total elapsed time" from ngspice's rusage). The table below comes from the CI run of commit 5aa77bf on 8 cores, which took 5,510 s and ran nothing beside it but two noise runs of a few minutes near its end. The logic and flow benches run no ngspice and have no time.
 
 .. list-table::
    :header-rows: 1
@@ -430,54 +430,54 @@ Bench cost table
      - Elapsed (s)
    * - gain_trim
      - 12 points, 36 ngspice runs
-     - 3,739
-     - 3,947
+     - 14,951
+     - 15,608
    * - substrate
      - 3
-     - 1,927
-     - 1,973
+     - 3,785
+     - 3,867
    * - substrate_late
      - 3
-     - 1,766
-     - 1,808
-   * - startup
-     - 3
-     - 1,347
-     - 1,352
+     - 3,523
+     - 3,617
    * - offset
      - 20
-     - 1,341
-     - 1,476
+     - 3,361
+     - 3,663
+   * - startup
+     - 3
+     - 2,149
+     - 2,156
    * - function_offset
      - 3
-     - 1,290
-     - 1,387
+     - 2,058
+     - 2,278
    * - function
      - 3
-     - 1,152
-     - 1,248
+     - 1,896
+     - 2,083
    * - supply_step
      - 3
-     - 621
-     - 666
+     - 1,126
+     - 1,225
    * - function_logic
      - 1
-     - 459
-     - 483
+     - 617
+     - 691
    * - current
      - 1
-     - 134
-     - 140
-   * - nonoverlap, noise, stability_reset, stability, blank_delay
+     - 314
+     - 344
+   * - stability_reset, nonoverlap, noise, stability, blank_delay
      - 15
-     - 162
-     - 167
+     - 222
+     - 229
    * - total
-     - 67
-     - 13,940
-     - 14,647
+     - 69
+     - 34,003
+     - 35,761
 
-The total is about 16% over the budget of about 12,000 CPU-s, and on a 2-core machine the run would take about two hours. The trimmed gain is over a quarter of it, and the substrate benches, which keep chopgen whole on transistors, about another quarter. The earlier CI run of commit 5beb4d4 printed only wall time, with other simulations beside it (up to 14 ngspice runs on the 8 cores), and added up to about 30,400 s, the trimmed gain 13,812 s of it.
+The total is 34,003 CPU-s against the budget of about 12,000, so on a 2-core machine the run would take far over two hours. The trimmed gain is 14,951 CPU-s of it: each of its twelve points runs the tester's two 1.45 ms runs and one 3.05 ms run that steps through the two offsets and the small signal. The CI run of commit e9bac6a, on the earlier OTA with one 1.45 ms trimmed run at each point, took 13,940 CPU-s; per simulated millisecond the runs of this CI run cost about twice as much, and how much of that is the rebuilt core's stacks and how much is eight runs sharing the machine has not been measured.
 
 Pseudo-resistors and the input pair's gate current
 --------------------------------------------------
@@ -754,7 +754,7 @@ With the regulated pseudo-resistors, the function and function_offset benches st
 Reset operating point on the rebuilt OTA
 ----------------------------------------
 
-With the output stacks rebuilt, the CI run of commit 990a5a9 gave no value for function, function_offset and supply_step at ss_cold, for gain_trim at ss, 0 C at both supplies, and for offset at tt in mismatch sample 6: each run's reset-state operating point failed after dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point, with every node NaN. With ngdebug, the dynamic gmin stepping of function at ss_cold reached a diagonal gmin of 1e-12 S and failed at the last step to none. The OTA's PMOS sources now take all their current from the common-mode feedback, whose NMOS sense pairs turn off when the outputs start low, so a first guess far under the output common mode leaves the loop with no source current to recover from. The decks that start in reset at full supply now include benches/reset_guess.sp, which sets nodesets on oap, oan, vgp and vgn at 0.61 of vdd less 0.35 V, near the output common mode that the reference gives (0.445 V at 1.08 V against 0.434 V at ss_cold). The trimmed-gain runs include it as well. From it the operating points of function at ss_cold, of gain_trim's stepped run at ss, 0 C at both supplies and of offset in sample 6 converged, and so did those of function and substrate at ff_hot and supply_step at tt (scratch operating points of the CI run's decks with the nodesets added, not kept). The start-up bench ramps its supply from zero and does not include it.
+With the output stacks rebuilt, the CI run of commit 990a5a9 gave no value for function, function_offset and supply_step at ss_cold, for gain_trim at ss, 0 C at both supplies, and for offset at tt in mismatch sample 6: each run's reset-state operating point failed after dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point, with every node NaN. With ngdebug, the dynamic gmin stepping of function at ss_cold reached a diagonal gmin of 1e-12 S and failed at the last step to none. The OTA's PMOS sources now take all their current from the common-mode feedback, whose NMOS sense pairs turn off when the outputs start low, so a first guess far under the output common mode leaves the loop with no source current to recover from. The decks that start in reset at full supply now include benches/reset_guess.sp, which sets nodesets on oap, oan, vgp and vgn at 0.61 of vdd less 0.35 V, near the output common mode that the reference gives (0.445 V at 1.08 V against 0.434 V at ss_cold). The trimmed-gain runs include it as well. From it the operating points of function at ss_cold, of gain_trim's stepped run at ss, 0 C at both supplies and of offset in sample 6 converged, and so did those of function and substrate at ff_hot and supply_step at tt (scratch operating points of the CI run's decks with the nodesets added, not kept). The start-up bench ramps its supply from zero and does not include it. In the CI run of commit 5aa77bf, with the nodesets, function, supply_step and gain_trim converged at every point and offset in every sample, but function_offset at ss_cold still failed, and function_logic at tt, which had converged without the nodesets, failed with them. This is open: the operating point of these decks depends on the first guess, and the cure should come from the circuit, a start-up path that keeps some PMOS source current when the common-mode feedback's NMOS pairs are off, rather than from the benches.
 
 Block testbenches at the crossings
 ----------------------------------
@@ -796,7 +796,7 @@ You run the crossings with the command below. It takes about 9 minutes with thre
      - 70
      - 1.32
 
-The table gives the figures from ``make crossings`` with the cells of commit 03fc5c5, and from ``make blocks`` at tt for comparison. A dash is a figure that the run did not print. The needs are those of the plan's budgets and levels table. The blanking timer and the output chopper are being redesigned, so their figures will be taken again.
+The table gives the figures from ``make crossings`` with the cells of commit 03fc5c5, and from ``make blocks`` at tt for comparison, except the core rows, which come from the core testbench alone on the cells of commit 990a5a9 (scripts/block_benches.py with --bench core_tb at tt and the four crossings). The capacitor network rows take their levels from the earlier core and have not been run again. A dash is a figure that the run did not print. The needs are those of the plan's budgets and levels table. The blanking timer and the output chopper are being redesigned, so their figures will be taken again.
 
 .. csv-table::
    :header: "Testbench", "Figure", "Needs", "tt", "ss_cold_high", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs"
@@ -811,18 +811,18 @@ The table gives the figures from ``make crossings`` with the cells of commit 03f
    "capnet", "high-pass corner at 0 V (Hz)", "under 50", "38.2", "36.3", "-", "-", "36.0"
    "capnet", "vgp less oan with the gate current (mV)", "", "35.8", "16.5", "20.7", "16.5", "23.5"
    "capnet", "vgp shift under the square wave (mV)", "", "-1.11", "-0.58", "-2.99", "-0.61", "-4.50"
-   "core", "supply current (uA)", "", "12.95", "12.35", "13.59", "11.99", "13.67"
-   "core", "output common mode (V)", "0.45 to 0.63", "0.535", "0.527", "0.550", "0.479", "0.585"
-   "core", "reference (V)", "", "0.531", "0.565", "0.506", "0.501", "0.567"
-   "core", "DC gain at the common mode (dB)", "at least 90", "90.1", "95.9", "73.6", "87.4", "89.5"
-   "core", "DC gain at +-0.25 V (dB)", "at least 90", "84.6", "94.7", "40.8", "75.0", "86.8"
-   "core", "output common-mode shift at +-0.25 V (mV)", "under 20", "18.9", "9.8", "36.4", "43.9", "6.9"
-   "core", "tail current change for 100 mV (%)", "under 0.5", "0.42", "0.42", "0.49", "0.91", "0.32"
-   "core", "tail saturation margin (mV)", "above 0", "147", "222", "78", "31", "282"
-   "core", "differential loop unity gain (kHz)", "", "129", "130", "123", "145", "110"
-   "core", "differential phase margin (deg)", "at least 60", "89.8", "89.8", "89.7", "89.7", "89.8"
-   "core", "common-mode phase margin (deg)", "at least 45", "61.8", "58.6", "61.3", "60.8", "63.3"
-   "core", "OTA input noise at 10 kHz (nV/rtHz)", "", "55.4", "51.1", "70.5", "53.2", "60.2"
+   "core", "supply current (uA)", "", "12.27", "11.95", "12.64", "11.76", "12.77"
+   "core", "output common mode (V)", "0.45 to 0.63", "0.534", "0.582", "0.495", "0.419", "0.653"
+   "core", "reference (V)", "", "0.531", "0.568", "0.500", "0.418", "0.653"
+   "core", "DC gain at the common mode (dB)", "at least 90", "94.2", "96.2", "90.3", "93.8", "92.6"
+   "core", "DC gain at +-0.25 V (dB)", "at least 90", "93.1", "95.7", "77.3", "36.0", "90.6"
+   "core", "output common-mode shift at +-0.25 V (mV)", "under 20", "3.2", "1.8", "4.4", "-25.8", "1.3"
+   "core", "tail current change for 100 mV (%)", "under 0.5", "0.29", "0.29", "0.30", "0.42", "0.22"
+   "core", "tail saturation margin (mV)", "above 0", "151", "171", "135", "94", "216"
+   "core", "differential loop unity gain (kHz)", "", "123", "123", "119", "139", "105"
+   "core", "differential phase margin (deg)", "at least 60", "89.2", "89.3", "88.9", "89.1", "89.3"
+   "core", "common-mode phase margin (deg)", "at least 45", "60.7", "62.8", "54.3", "59.6", "60.6"
+   "core", "OTA input noise at 10 kHz (nV/rtHz)", "", "56.3", "53.2", "61.6", "53.5", "61.2"
    "chopgen", "non-overlap gap, least (ns)", "1 to 3", "1.33", "1.28", "1.37", "2.01", "0.99"
    "chopgen", "non-overlap gap, most (ns)", "1 to 3", "1.33", "1.28", "1.37", "2.01", "0.99"
    "chopgen", "q1 delay after the clk edge (us)", "at least 9.9", "10.00", "10.00", "10.00", "10.00", "10.00"
@@ -839,7 +839,7 @@ The input chopper works at every crossing. Its NMOS carries the 0.2 V signal wit
 
 The capacitor network works at ss_cold_high and ff_hot_wcs, where the trim range brackets 20 V/V and the high-pass corner stays near 36 Hz. At ff_hot_low and ss_cold_bcs its first test does not run. The operating point with the ideal OTA stand-in fails under gmin stepping, source stepping and the transient operating point, every node goes to NaN and ngspice reports trouble with node ibias, so the gains and the high-pass corner are not measured there. The other three tests complete at both cases. In scratch runs (not kept) the same operating point converged at both cases when the stand-in's outputs were plain sources at the output common mode. With the stand-in written as a linear controlled source it converged at ff_hot_low only, and at ss_cold_bcs it fell back to a transient operating point that left the hold node at 25 mV against outputs at 0.48 V. The hold node in phase 1 is defined by leakage alone, which is the likely cause.
 
-The core misses at three crossings. At ff_hot_low (ff, 70 C, 1.08 V) the output stacks leave saturation at +-0.25 V (the PMOS cascode by 74 mV and the NMOS sink by 31 mV), so the DC gain falls to 40.8 dB there, which would leave a loop gain of about 14 dB in the amplifier. The gain at the common mode is 73.6 dB, and the output common mode moves 36 mV. At ss_cold_bcs the gain is 87.4 dB at the common mode and 75.0 dB at +-0.25 V, the output common mode moves 44 mV and the tail current moves 0.91% for 100 mV of supply. At ff_hot_wcs the gain is 89.5 dB and 86.8 dB. At ss_cold_high every figure meets its need. The OTA's own input noise at ff_hot_low is 70.5 nV/rtHz, above the 70 nV/rtHz that the noise row allows the whole amplifier.
+The core misses at three crossings on the cells of commit 990a5a9. At ff_hot_low (ff, 70 C, 1.08 V) it gives 90.3 dB at the common mode and 77.3 dB at +-0.25 V, where the low output's NMOS cascode is 57 mV and the PMOS cascode 8 mV out of saturation; at +-0.2 V, the swing of the electrode offset, it keeps more than 80 dB (entry on output headroom at a hot, low supply). At ss_cold_bcs the output common mode is 0.419 V, under the 0.45 V floor, so at +-0.25 V the low output's NMOS cascode is 140 mV out of saturation, the gain falls to 36.0 dB and the common mode moves 25.8 mV. At ff_hot_wcs the output common mode of 0.653 V is over the 0.63 V top, while both gains meet 90 dB. At ss_cold_high every figure meets its need. The OTA's own input noise is at most 61.6 nV/rtHz (ff_hot_low).
 
 The chopper logic misses at ff_hot_wcs, where the non-overlap gap is 0.99 ns against the 1 ns least. The logic contains no resistor or capacitor from the kit, so the same run at ff_hot gives the same 0.99 ns, which a run of the testbench at ff_hot confirmed. The gap comes from six delay cells on each side (GapCells in the logic's source), and one more cell on each side would scale it to about 1.15 ns at ff and 2.3 ns at ss with 1.08 V. That was an estimate. With a seventh cell on each side (commit f2ee17c) the testbench gives 1.12 ns between p1 and p2 and between q1 and q2 at ff_hot and ff_hot_wcs, 1.49 ns at tt and 2.25 ns at ss_cold and ss_cold_bcs, so the crossing is met. The logic's leakage at 70 C on ff is 0.19 to 0.24 uA, against the 0.1 uA that the current budget gives it at tt.
 

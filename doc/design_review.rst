@@ -325,12 +325,12 @@ One reviewer read the landed netlists, benches and notes of commit 9cce8c4 and r
    * - D1
      - Noise at 10 kHz is 62 nV/rtHz at tt and 73.2 at ff_hot, the input pair's power 62% flicker, and the folding sinks out-gain the pair.
      - Fails noise at ff_hot
-     - Open, with the OTA's redesign.
+     - Met with the rebuilt output stacks (D11): 62.9, 60.4 and 68.2 nV/rtHz at tt, ss_cold and ff_hot in the CI run of commit 990a5a9.
      - noise at every corner; signoff/pending
    * - D2
      - At 1.08 V the folded stage's stacks leave 0.53 V for 0.50 V of swing, and its biases come from resistor drops that do not track vdsat.
      - Fails supply_step, hides clipping
-     - Open, with the OTA's redesign.
+     - Partly met (D11): the biases now track vdsat, and the stacks hold the electrode offset's swing; at +-0.25 V the gain is still under 90 dB at ss_cold (ota_swing_gain).
      - benches/blocks/core_tb.sp prints the stack margins; signoff/pending (ota_swing_gain)
    * - D3
      - The kit's Magic rules extract no n-well junction, so the pair's well is missing from the extracted core.
@@ -372,3 +372,8 @@ One reviewer read the landed netlists, benches and notes of commit 9cce8c4 and r
      - Can fail substrate in the new OTA
      - Open, with the OTA's redesign. The bench-cost checks must be rerun on the new core.
      - Not yet covered
+   * - D11
+     - Trimmed gain on 20 mV of offset fell 2.7% low at ff, 70 C, 1.08 V: output stacks left saturation.
+     - Fails gain_trimmed
+     - Stacks and biases rebuilt (design notes, output headroom at a hot, low supply).
+     - gain_trim, both offsets, twelve points

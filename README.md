@@ -18,34 +18,34 @@ The input chopper moves the electrode signal to 10 kHz, 20 pF input capacitors c
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the CI run of commit e9bac6a (.ci/run in a fresh clone with ../shared beside it, 2026-12-25), whose spec check ended open with 22 of 25 items passed, with the core (the OTA and its common-mode feedback) as extracted from its layout and the other blocks on their schematics. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points show the one nearest a limit, and rows over mismatch samples show |mean| + 3 sigma.
+Figures from the CI run of commit 5aa77bf (.ci/run in a fresh clone with ../shared beside it, 2026-12-25), whose spec check ended in error with 21 of 25 items passed, with the core (the OTA and its common-mode feedback) as extracted from its layout and the other blocks on their schematics. A dash is a run that gave no value, and a blank is a corner that the row does not visit. Rows with several points show the one nearest a limit, and rows over mismatch samples show |mean| + 3 sigma.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain_trimmed | -1.0 to 1.0 | % | -0.1761 | -0.1281 | -0.4728 | met |
-| offset | -20 to 20 | uV | 1.709 |  |  | met |
-| noise | at most 70 | nV/rtHz | 61.97 | 58.23 | 73.16 | unmet |
-| noise_stretch | at most 40 | nV/rtHz | 61.97 |  |  | unmet, stretch |
-| substrate | -100 to 100 | uV | -1.912 | -2.056 | -6.63 | met |
-| supply_step | -10 to 10 | uV | 2.232 | -4.627 | -15.71 | unmet |
-| supply_current | at most 16 | uA | 14.25 |  |  | met |
+| gain_trimmed | -1.0 to 1.0 | % | 0.0963 | -0.4591 | -0.0723 | met |
+| offset | -20 to 20 | uV | 1.204 |  |  | met |
+| noise | at most 70 | nV/rtHz | 62.94 | 60.38 | 68.15 | met |
+| noise_stretch | at most 40 | nV/rtHz | 62.94 |  |  | unmet, stretch |
+| substrate | -100 to 100 | uV | 3.269 | -8.474 | -2.652 | met |
+| supply_step | -10 to 10 | uV | 0.06594 | -4.983 | -0.2664 | met |
+| supply_current | at most 16 | uA | 13.57 |  |  | met |
 | function_typical | 19.1 to 20.9 | V/V | 19.99 |  |  | met |
-| function | 19.1 to 20.9 | V/V | 19.99 | 19.99 | 19.95 | met |
-| stability_differential | at least 60 | deg | 106.8 | 97.02 | 106.1 | met |
-| stability_common_mode | at least 45 | deg | 78.35 | 64.45 | 76.74 | met |
-| startup | at most 5 | ms | 1.665 | 2.085 | 1.295 | met |
+| function | 19.1 to 20.9 | V/V | 19.99 | 19.99 | 19.98 | met |
+| stability_differential | at least 60 | deg | 106.3 | 96.82 | 106 | met |
+| stability_common_mode | at least 45 | deg | 76.38 | 68.07 | 69.91 | met |
+| startup | at most 5 | ms | 1.668 | 2.086 | 1.296 | met |
 | model_gain | -0.3 to 0.3 | % | - | - | - | not measured |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_setup | at least 0 | ns | 5e+04 |  |  | met |
 | flow_hold | at least 0 | ns | 0.1433 |  |  | met |
 | flow_routing | at most 0 |  | 0 |  |  | met |
-| function_logic | 19.1 to 20.9 | V/V | 19.99 |  |  | met |
-| function_offset_positive | 19.1 to 20.9 | V/V | 19.99 | 19.92 | 19.93 | met |
-| function_offset_negative | 19.1 to 20.9 | V/V | 19.99 | 19.92 | 19.93 | met |
-| output_common_mode_shift | -20 to 20 | mV | 18.48 | 4.278 | 11.46 | met |
-| substrate_late | -100 to 100 | uV | -1.945 | -4.483 | -7.09 | met |
-| stability_reset | at least 45 | deg | 84.67 | 81.88 | 85.34 | met |
+| function_logic | 19.1 to 20.9 | V/V | - |  |  | not measured |
+| function_offset_positive | 19.1 to 20.9 | V/V | 19.99 | - | 19.98 | partly measured |
+| function_offset_negative | 19.1 to 20.9 | V/V | 19.99 | - | 19.98 | partly measured |
+| output_common_mode_shift | -20 to 20 | mV | 3.263 | -16.26 | 1.191 | met |
+| substrate_late | -100 to 100 | uV | 3.291 | -11.1 | -2.909 | met |
+| stability_reset | at least 45 | deg | 83.2 | 77.67 | 85.56 | met |
 | blank_delay | 8 to 15 | us | 10.58 | 10.36 | 10.69 | met |
 | nonoverlap_gap | 1 to 3 | ns | 1.652 | 2.493 | 1.223 | met |
 
@@ -57,7 +57,7 @@ The whole amplifier is built, and its core (the OTA with its common-mode feedbac
 
 The long whole-amplifier benches run chopgen with its six flops on XSPICE's event-driven flop and every other cell on the kit's transistors (`build/chopgen/chopgen_event.spice`, written by `flow/event_view.py`). The supply-current, non-overlap and substrate benches and one function run at tt keep chopgen whole. The kit's MOS model has no voltage limiting, and a time step that spans a switching cascade ends in NaN, so the benches place time points where the logic switches after each clock edge (`benches/edges_gates.sp` and `benches/edges_flops.sp`). Outputs are read from the low-pass input while a blanking switch conducts, at zero load current, which settles within each half period, and not from the slow low-pass output (design notes, load-line reading).
 
-Rows still open are listed with their reasons in `signoff/pending`. A chopping millisecond still costs 73 to 82 CPU-s at tt in the function bench (cpu_s_per_ms, signoff sim with other runs beside it), against 60, and CI prints the time of every bench's runs from its own run. The noise and the supply step miss at ff_hot, both because the OTA's sinks and PMOS sources sit at their saturation edge there. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
+Rows still open are listed with their reasons in `signoff/pending`. With the OTA's output stacks rebuilt, the trimmed gain holds its 1% on the small signal and on both electrode offsets at all twelve trim points, and the noise and the supply step are met at every corner (design notes, output headroom at a hot, low supply). In the CI run of commit 5aa77bf the whole amplifier's reset-state operating point did not converge for function_logic at tt and function_offset at ss_cold, so those rows have no figure there (design notes, reset operating point on the rebuilt OTA). The CI run's benches cost 34,003 CPU-s against about 12,000, and a chopping millisecond costs 234 CPU-s at tt in the function bench (cpu_s_per_ms, eight runs sharing the machine), against 60. The output common mode is under the levels table's floor at ss_cold. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
 
 ## Pins
 
