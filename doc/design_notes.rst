@@ -419,7 +419,7 @@ The gains agree to 0.0001 V/V and the offsets to 0.06 uV, against a row of +-20 
 Bench cost table
 ----------------
 
-.ci/run prints the cost of every bench from its own run (scripts/cpu_table.py). The CPU column adds up each transient's own time as ngspice prints it, which is process CPU time, and the elapsed column adds up each run's wall time ("Total elapsed time" from ngspice's rusage). The table below comes from the CI run of commit 5aa77bf on 8 cores, which took 5,510 s and ran nothing beside it but two noise runs of a few minutes near its end. The logic and flow benches run no ngspice and have no time.
+.ci/run prints the cost of every bench from its own run (scripts/cpu_table.py). The CPU column adds up each transient's own time as ngspice prints it, which is process CPU time, and the elapsed column adds up each run's wall time ("Total elapsed time" from ngspice's rusage). The table below comes from the CI run of commit 5aa77bf on 8 cores, which took 5,510 s and ran nothing beside it but two noise runs of about two minutes in its last half hour. The logic and flow benches run no ngspice and have no time.
 
 .. list-table::
    :header-rows: 1

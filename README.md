@@ -57,14 +57,14 @@ The whole amplifier is built, and its core (the OTA with its common-mode feedbac
 
 The long whole-amplifier benches run chopgen with its six flops on XSPICE's event-driven flop and every other cell on the kit's transistors (`build/chopgen/chopgen_event.spice`, written by `flow/event_view.py`). The supply-current, non-overlap and substrate benches and one function run at tt keep chopgen whole. The kit's MOS model has no voltage limiting, and a time step that spans a switching cascade ends in NaN, so the benches place time points where the logic switches after each clock edge (`benches/edges_gates.sp` and `benches/edges_flops.sp`). Outputs are read from the low-pass input while a blanking switch conducts, at zero load current, which settles within each half period, and not from the slow low-pass output (design notes, load-line reading).
 
-Rows still open are listed with their reasons in `signoff/pending`. With the OTA's output stacks rebuilt, the trimmed gain holds its 1% on the small signal and on both electrode offsets at all twelve trim points, and the noise and the supply step are met at every corner (design notes, output headroom at a hot, low supply). In the CI run of commit 5aa77bf the whole amplifier's reset-state operating point did not converge for function_logic at tt and function_offset at ss_cold, so those rows have no figure there (design notes, reset operating point on the rebuilt OTA). The CI run's benches cost 34,003 CPU-s against about 12,000, and a chopping millisecond costs 234 CPU-s at tt in the function bench (cpu_s_per_ms, eight runs sharing the machine), against 60. The output common mode is under the levels table's floor at ss_cold. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
+Rows still open are listed with their reasons in `signoff/pending`. With the OTA's output stacks rebuilt, the trimmed gain holds its 1% on the small signal and on both electrode offsets at all twelve trim points, and the noise and the supply step are met at every corner (design notes, output headroom at a hot, low supply). In the CI run of commit 5aa77bf the whole amplifier's reset-state operating point did not converge for function_logic at tt and function_offset at ss_cold, so those rows have no figure there (design notes, reset operating point on the rebuilt OTA). The CI run's benches cost 34,003 CPU-s against about 12,000, and a chopping millisecond costs 234 CPU-s at tt in the function bench (cpu_s_per_ms, eight runs sharing the machine), against 60. At 70 C and 1.08 V, where the noise row visits no run, the noise bench gives 69.8 nV/rtHz on typical devices and no figure on fast devices, because there vgp and vgn sit 54.6 mV above the output common mode, beyond the bench's 50 mV check (signoff sim of commit 5aa77bf), so the noise row is not shown met there. The substrate and substrate_late figures in the table are the input-referred shift of the low-pass input, read at zero load current early in the bounce, not the outputs' shift over five chopper periods that the specification's row names, and they are not shown to be settled (pending row shift_readings). The output common mode is under the levels table's floor at ss_cold. The Python model and the datasheet are not built yet. The design notes describe each failure met so far, and the design review keeps every finding with the run that covers it.
 
 ## Pins
 
 | pin | direction | level | description |
 |---|---|---|---|
-| inp, inn | input | each within agnd +-25 mV, and at most 25 mV apart | electrode inputs |
-| outp, outn | output | common mode 0.43 V at ss_cold to 0.64 V at ff_hot above vss, 0.53 V at tt | filtered differential output |
+| inp, inn | input | each within agnd +-25 mV, and at most 25 mV apart | electrode inputs; the input chopper switches the 20 pF input capacitors, so each input draws current from its source, and the gain is stated at the pins: an electrode's source resistance lowers the gain from the electrode's own voltage (the function bench estimates 19.21 V/V behind 51 kohm on each input at tt from the 2.50 Mohm input resistance that it measures, against 19.99 V/V at the pins, CI run of commit 990a5a9) |
+| outp, outn | output | common mode 0.43 V at ss_cold to 0.64 V at ff_hot above vss, 0.53 V at tt | filtered differential output; each output comes through about 2.5 Mohm of rhigh and takes a capacitive load only (the benches load each with 2 pF), so a resistive or sampling load divides the gain |
 | agnd | input | 0.20 V from the clean ground | analog ground and electrode common level |
 | vdd | supply | 1.08 to 1.32 V above vss | analog supply |
 | vss | supply | substrate | ground and substrate |
