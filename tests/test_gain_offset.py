@@ -1,10 +1,10 @@
 """Trimmed gain across the electrode offset"""
 
-import re
 
 import pytest
 
 from cliset import amplifier, spice
+from pwl_source import deck_source
 
 HALF_PERIOD = 50e-6
 TURN = 1.075e-3
@@ -44,11 +44,10 @@ def runs(tmp_path, monkeypatch):
     shape = {}
 
     def run(deck, name):
-        values = [float(value) for value in re.search(r"alter @vsignalp\[pwl\] = \[ ([^\]]+) \]", deck).group(1).split()]
-        negative = [float(value) for value in re.search(r"alter @vsignaln\[pwl\] = \[ ([^\]]+) \]", deck).group(1).split()]
         # The sources hold +level from the start and -level after the turn
-        level = round((values[1] - negative[1]) * 1e3)
-        assert round((values[-1] - negative[-1]) * 1e3) == -level
+        source = deck_source(deck)
+        level = round(source(0.0) * 1e3)
+        assert round(source(1.0) * 1e3) == -level
         decks[name] = deck
         writer = shape.get("writer", lambda level: record_text(level * 1e-3, **shape.get("output", {})))
         text = writer(level)
