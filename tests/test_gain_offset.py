@@ -1,6 +1,5 @@
 """Trimmed gain across the electrode offset"""
 
-
 import pytest
 
 from cliset import amplifier, spice
